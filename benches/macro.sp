@@ -1,0 +1,149 @@
+* Doolim macro testbench
+
+* The whole macro with the calibration logic in d_cosim: reset, calibration,
+* then a checkerboard and its inverse on row 15 and column 15.
+.include ../netlist/doolim_macro.inc
+.param vdd=0.5
+
+* Simulator options
+* ngspice stops a few nanoseconds after some clock edges with NaN in every node of the
+* Newton solution. A 10 fF capacitor from every node to ground (cshunt) avoids it. It slows
+* each node and adds to the switching power, so access time and power read pessimistic.
+* XSPICE devices hold trtol at 1 or below.
+.options cshunt=1e-14 trtol=1
+
+* Supplies, at their full value from the start
+* ngspice does not converge through a ramp of the whole array from 0 V, so the
+* array starts in a seeded random power-up state instead.
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+.include macro_powerup.inc
+
+* Clock, 250 kHz, high first; reset low for two cycles
+Vclkref clkref 0 pulse(1 0 2u 30n 30n 1.97u 4u)
+Bclk clkdrv 0 V = v(vdd)*v(clkref)
+Rclk clkdrv clk 20k
+Vrstref rstref 0 pwl(0 0 9u 0 9.03u 1)
+Brst rstdrv 0 V = v(vdd)*v(rstref)
+Rrst rstdrv rst_n 20k
+
+* Calibration logic and the pattern source
+ain [clk rst_n q7 q6 q5 q4 q3 q2 q1 q0] [dclk drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] tolog
+alog [dclk drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
++ [ddone dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dc2 dc1 dc0 dready dfail] logic
+aout [ddone dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dc2 dc1 dc0 dready dfail]
++ [done ce we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 code2 code1 code0 ready cal_fail] fromlog
+.model tolog adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20n fall_delay=20n)
+.model fromlog dac_bridge(out_low=0 out_high={vdd} t_rise=30n t_fall=30n)
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/macro_logic.vvp"]
+
+* Logic outputs into the macro through the impedance of a small cell
+Rce ce cem 20k
+Rwe we wem 20k
+Ra0 a0 a0m 20k
+Ra1 a1 a1m 20k
+Ra2 a2 a2m 20k
+Ra3 a3 a3m 20k
+Ra4 a4 a4m 20k
+Rd0 d0 d0m 20k
+Rd1 d1 d1m 20k
+Rd2 d2 d2m 20k
+Rd3 d3 d3m 20k
+Rd4 d4 d4m 20k
+Rd5 d5 d5m 20k
+Rd6 d6 d6m 20k
+Rd7 d7 d7m 20k
+Rc0 code0 code0m 20k
+Rc1 code1 code1m 20k
+Rc2 code2 code2m 20k
+
+* Macro, its outputs loaded by the logic's inputs
+Xmacro clk cem wem a0m a1m a2m a3m a4m d0m d1m d2m d3m d4m d5m d6m d7m code0m code1m code2m
++ q0 q1 q2 q3 q4 q5 q6 q7 vdda vdd 0 doolim_analog
+Cq0 q0 0 3f
+Cq1 q1 0 3f
+Cq2 q2 0 3f
+Cq3 q3 0 3f
+Cq4 q4 0 3f
+Cq5 q5 0 3f
+Cq6 q6 0 3f
+Cq7 q7 0 3f
+
+.control
+save v(clk) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(done)
++ v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.sae0) v(xmacro.sae1)
++ v(xmacro.bl0) v(xmacro.bl1) v(xmacro.bl2) v(xmacro.bl3) v(xmacro.bl4) v(xmacro.bl5) v(xmacro.bl6) v(xmacro.bl7)
++ v(xmacro.bl8) v(xmacro.bl9) v(xmacro.bl10) v(xmacro.bl11) v(xmacro.bl12) v(xmacro.bl13) v(xmacro.bl14) v(xmacro.bl15)
++ v(xmacro.blb0) v(xmacro.blb1) v(xmacro.blb2) v(xmacro.blb3) v(xmacro.blb4) v(xmacro.blb5) v(xmacro.blb6) v(xmacro.blb7)
++ v(xmacro.blb8) v(xmacro.blb9) v(xmacro.blb10) v(xmacro.blb11) v(xmacro.blb12) v(xmacro.blb13) v(xmacro.blb14) v(xmacro.blb15)
++ v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7)
++ v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
+
+* Run until the pattern is done, at most 110 cycles
+stop when v(done) > 0.2
+tran 50n 440u 0 50n uic
+
+* Record the run's cost: CPU time, iterations and time points
+rusage cputime totiter traniter tranpoints trancuts
+
+* Write the record for the measurement script
+let sae0 = v(xmacro.sae0)
+let sae1 = v(xmacro.sae1)
+let bl0 = v(xmacro.bl0)
+let bl1 = v(xmacro.bl1)
+let bl2 = v(xmacro.bl2)
+let bl3 = v(xmacro.bl3)
+let bl4 = v(xmacro.bl4)
+let bl5 = v(xmacro.bl5)
+let bl6 = v(xmacro.bl6)
+let bl7 = v(xmacro.bl7)
+let bl8 = v(xmacro.bl8)
+let bl9 = v(xmacro.bl9)
+let bl10 = v(xmacro.bl10)
+let bl11 = v(xmacro.bl11)
+let bl12 = v(xmacro.bl12)
+let bl13 = v(xmacro.bl13)
+let bl14 = v(xmacro.bl14)
+let bl15 = v(xmacro.bl15)
+let blb0 = v(xmacro.blb0)
+let blb1 = v(xmacro.blb1)
+let blb2 = v(xmacro.blb2)
+let blb3 = v(xmacro.blb3)
+let blb4 = v(xmacro.blb4)
+let blb5 = v(xmacro.blb5)
+let blb6 = v(xmacro.blb6)
+let blb7 = v(xmacro.blb7)
+let blb8 = v(xmacro.blb8)
+let blb9 = v(xmacro.blb9)
+let blb10 = v(xmacro.blb10)
+let blb11 = v(xmacro.blb11)
+let blb12 = v(xmacro.blb12)
+let blb13 = v(xmacro.blb13)
+let blb14 = v(xmacro.blb14)
+let blb15 = v(xmacro.blb15)
+let wl0 = v(xmacro.wl0)
+let wl1 = v(xmacro.wl1)
+let wl2 = v(xmacro.wl2)
+let wl3 = v(xmacro.wl3)
+let wl4 = v(xmacro.wl4)
+let wl5 = v(xmacro.wl5)
+let wl6 = v(xmacro.wl6)
+let wl7 = v(xmacro.wl7)
+let wl8 = v(xmacro.wl8)
+let wl9 = v(xmacro.wl9)
+let wl10 = v(xmacro.wl10)
+let wl11 = v(xmacro.wl11)
+let wl12 = v(xmacro.wl12)
+let wl13 = v(xmacro.wl13)
+let wl14 = v(xmacro.wl14)
+let wl15 = v(xmacro.wl15)
+set wr_singlescale
+set wr_vecnames
+wrdata macro_waves.txt clk ready cal_fail code0 code1 code2 ce we a0 a1 a2 a3 a4
++ d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 sae0 sae1
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+.endc
+.end

@@ -1,0 +1,187 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by working concrete cases through it.
+Each finding below has its failing case, its severity, the fix that went into the design (or
+the reason there is none yet) and the test or run that covers it. A run that is named but not
+built yet is on the pending list (``signoff/pending``) and is marked *not built* here.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Back-to-back reads during calibration. If Q is only valid at the second rising edge
+       after a request, the output latch already holds the next word, every compare fails and
+       the search ends in CAL_FAIL with code 7.
+     - high
+     - Q is latched inside the access and is valid at the first rising edge after the request.
+       The logic samples it there.
+     - ``tests/test_logic.py`` (back-to-back reads of different data). macro bench calibration.
+       A planted logic fault that samples Q one edge late: *not built*.
+   * - R2
+     - Array leakage at fast_hot. A minimum pull-up and the off read buffer alone exceed
+       400 pA a bit, and a uniform pattern hides the bitline path that mixed data opens.
+     - high
+     - Every cell NMOS at L = 0.13 um, pull-up and cut-off PMOS at L = 0.5 um, precharge PMOS
+       at L = 0.5 um. array_pa is the mean over both stored values of the worse pattern class.
+     - leakage bench, row leakage_fast_hot.
+   * - R3
+     - Write row 14, then access row 15. The new address races the end of the row 14 write.
+     - high
+     - Falling-edge registers for CE, WE, A and D in doolim_timing. Precharge and decoder
+       enable never overlap (PRE_N is part of ACC).
+     - macro bench, which writes and reads consecutive rows and prints wl_overlap_ns.
+   * - R4
+     - Write at sf_cold. If SAE fires in every column before the write drivers, a driver must
+       flip a latched SA, or the old data is written back.
+     - medium
+     - On writes SAE fires only in the eight half-selected columns (SAE0 or SAE1 by A0), and
+       the write drivers start with the access.
+     - macro bench at sf_cold and slow_cold (row whole_corners). write_margin study:
+       *not built*.
+   * - R5
+     - Active power with the logic in d_cosim leaves its clocked registers out.
+     - medium
+     - The power bench runs the logic as a Yosys netlist of the kit's standard cells.
+     - power bench, row active_power.
+   * - R6
+     - Calibration ends in CAL_FAIL, or locks 7 because only 7 passed, and the pattern still
+       passes at code 7.
+     - high
+     - bit_errors counts every bit when CAL_FAIL is set, when calibration never ends, or when
+       the locked code differs from the lowest passing code plus one as the bench records it.
+     - ``benches/macro_measure.py`` and its tests. ``tests/test_logic.py`` cases
+       ``threshold7`` and ``never_passes``.
+   * - R7
+     - The power window starts before READY, or reads words never written.
+     - high
+     - All 32 words are written first. The power script fails unless READY is high, CAL_FAIL
+       low, 16 accesses happened in the window and every read returned its data.
+     - power bench. ``tests/test_power_measure.py`` with a missing and a garbled record.
+   * - R8
+     - Mismatch spreads the boost a write needs by about one code step, so the locked code can
+       fail a cell outside word 31.
+     - high
+     - None yet. The step per code is 20 to 23 mV (``make booster``), and the spread has not
+       been measured.
+     - write_margin study and a one-seed mismatch macro run: *not built*.
+   * - R9
+     - A code locked warm at 0.55 V can be short when the chip later runs cold at 0.45 V.
+     - high
+     - Recalibration request and forced code, to be added to the logic: *not built*.
+     - Cross-condition run and logic bench case: *not built*.
+   * - R10
+     - The clock stops high after a request and the precharge stays on, so every bit leaks
+       through its access device.
+     - medium
+     - The precharge is a one-shot pulse at the start of each access (see P1), so no clock
+       state holds it on.
+     - leakage bench with the clock stopped high and low after an access. It fails if a
+       precharge is on or BOOST is high.
+   * - R11
+     - CPU time of the macro bench over signoff's default of 30 minutes.
+     - high
+     - Calibration on word 31, four cycles a code. Only measured nodes are saved.
+     - CPU time and iterations a cycle of the whole_typical run, recorded with each landing.
+   * - R12
+     - Every row driver sits on VBOOST, so a bank sized on one row gives a fraction of the step.
+     - medium
+     - Bank of seven 45 fF units sized on the whole rail, switch gate driven from VBOOST, WLB
+       gate of the row driver on VBOOST.
+     - ``make booster``, recorded in ``doc/booster.md``. The droop at fast_hot is still over
+       20 mV and is listed.
+   * - R13
+     - Six macro runs plus a fault aimed at a macro row exceed the CI time aim.
+     - medium
+     - Faults aim only at short benches.
+     - CI wall time recorded with each landing.
+
+Second review
+-------------
+
+These cases were found later by reading the plan and the specification. Each is given with
+what was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Fast_hot read of one cell that stores 1 against fifteen 0s in its column. A precharge
+       that ends long before the falling edge lets the fifteen off access devices pull one
+       bitline down by about 110 mV before the read, against the cell.
+     - high
+     - The precharge now starts at the falling edge and the wordline follows it directly (P1),
+       so the bitlines do not float before a read.
+     - lone bench, row lone_read_fast_hot of the project's configuration.
+   * - C2
+     - Mismatch at slow_cold. A three-sigma weak cell develops about 15 mV at SAE, against an
+       SA offset sigma of about 10 mV.
+     - high
+     - None yet. The SA offset sigma is 9.7 mV at typical (offset bench).
+     - 100-sample column read at slow_cold: *not built*.
+   * - C3
+     - One code step (about 21 mV) is smaller than three sigma of the boost that cells need,
+       so a cell outside word 31 can fail its writes with READY high and CAL_FAIL low.
+     - high
+     - A guard capacitor kicked in every write outside the search, sized from write_margin:
+       *not built*.
+     - write_margin study: *not built*.
+   * - C4
+     - A clock that rests low after a read. WWL of the read row stays low, the cut-off PMOS
+       below a stored 0 never conducts, and the 0 charges up through the off pull-up.
+     - high
+     - Every access ends by itself (DONE latch from the replica path). WL falls and WWL
+       returns high without waiting for the rising edge.
+     - lone bench, row low_clock_fast_hot of the project's configuration (1 ms of low clock).
+   * - C5
+     - The calibration logic's timing is never checked at 0.45 V. Gates are about 1,000 times
+       slower than at the Liberty corners, so the 0.5 us left for Q to reach the state
+       register can be too short at slow_cold.
+     - high
+     - None yet. The logic's cell netlist has run at 0.5 V typical only.
+     - Transistor run of the logic at slow_cold and scaled flow constraints: *not built*.
+
+Changes to the plan
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Case
+     - Severity
+     - Change
+     - Covered by
+   * - P1
+     - A precharge in the high half of the clock leaves the bitlines floating until the
+       falling edge (C1), and a read that waits for the rising edge holds WWL low for as long
+       as the clock rests low (C4).
+     - high
+     - The precharge is a one-shot pulse of four delay stages started by the falling edge. ACC
+       rises when it ends. The access ends itself six delay stages after the replica trips,
+       and the rising edge also ends it. The logic's timing is unchanged (request at rising
+       edge n, Q valid at rising edge n + 1).
+     - macro, leakage and lone benches.
+   * - P2
+     - The macro bench could not be simulated through a supply ramp of the whole array
+       (``doc/design_notes.md``).
+     - medium
+     - The macro bench starts at full supply from a seeded random power-up state of every
+       cell. The supply ramp stays on the pending list.
+     - macro bench.
