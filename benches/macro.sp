@@ -33,7 +33,9 @@ alog [dclk drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 + [ddone dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dc2 dc1 dc0 dready dfail] logic
 aout [ddone dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dc2 dc1 dc0 dready dfail]
 + [done ce we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 code2 code1 code0 ready cal_fail] fromlog
-.model tolog adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20n fall_delay=20n)
+* One threshold at half the supply. A band between two thresholds gives X on a slow
+* edge, and Verilog counts 0 to X and X to 1 as two rising edges of the clock.
+.model tolog adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20n fall_delay=20n)
 .model fromlog dac_bridge(out_low=0 out_high={vdd} t_rise=30n t_fall=30n)
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/macro_logic.vvp"]
 

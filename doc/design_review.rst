@@ -132,7 +132,7 @@ what was run for it.
      - Mismatch at slow_cold. A three-sigma weak cell develops about 15 mV at SAE, against an
        SA offset sigma of about 10 mV.
      - high
-     - None yet. The SA offset sigma is 9.7 mV at typical (offset bench).
+     - None yet. The SA offset sigma is 9.6 to 9.9 mV over the five corners (offset bench).
      - 100-sample column read at slow_cold: *not built*.
    * - C3
      - One code step (about 21 mV) is smaller than three sigma of the boost that cells need,

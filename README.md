@@ -28,7 +28,26 @@ This is a first cut of the whole circuit in transistors. It is simulated from sc
 
 ## Results
 
-RESULTS_TABLE
+Figures are from schematics with estimated wire loads. The CI run is `signoff run signoff/doolim.toml` on a clean clone of commit de9476f. That run had a fault in the macro bench's clock bridge, which clocked the calibration logic twice a cycle, so every macro figure below comes from a run in which calibration could not write (`doc/design_notes.md`). The bridge is fixed and the macro rows have not been run again since, so they are on the pending list.
+
+| Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Run |
+|---|---|---|---|---|---|---|---|
+| whole_typical, whole_corners: bit errors | 0 | 256 | 256 | stopped at 110 us | 256 | 256 | CI |
+| pattern_040: bit errors (stretch, 0.40 V) | 0 | 256 | | | | | CI |
+| access_slow_cold: read access (us) | 1.5 | 0.39 | no read fired | | 1.08 | 0.56 | CI |
+| leakage_fast_hot, leakage_typical: array leakage (pA a bit) | 400, 100 | 5.13 | | 340.55 | | | CI |
+| leakage_periphery: periphery leakage (nA) | reported | 4.87 | | 293.9 | | | CI |
+| hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | signoff sim snm |
+| sa_offset: sigma (mV) | 15 | 9.74 | 9.63 | 9.91 | 9.64 | 9.86 | signoff sim offset |
+| active_power (nW) | 250 | POWER | | | | | CI |
+| lone_read_fast_hot: bit errors | 0 | | | 0 | | | CI |
+| low_clock_fast_hot: bit errors after 1 ms of low clock | 0 | | | 0 | | | CI |
+
+After the bridge fix, a 36 us run of the macro bench at typical wrote 00 and FF to word 31, read both back, and locked code 1 with READY at 29 us (a hand-run copy of the bench deck, cut short at 36 us).
+
+The booster's step per code at 0.45 V is 20.3 mV (code 1) to 155.9 mV (code 7) at sf_cold and 22.6 to 168.5 mV at slow_cold (`make booster`, `doc/booster.md`).
+
+Open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 

@@ -8,6 +8,12 @@ The first booster run loaded with all sixteen row drivers lost 85.8 mV of a 183 
 
 The WLB NAND of doolim_rowdrv now has its PMOS on VBOOST, so the gate follows the rail. The same run at code 7 now gives 41.5 mV of droop at fast_hot, still over the 20 mV target, and the rest is listed (`doc/booster.md`).
 
+## Logic clocked twice a cycle in the macro bench
+
+In the CI run of the macro bench, calibration never wrote word 31. Every calibration read returned the power-up data, the search ended in CAL_FAIL and bit_errors was 256 at every corner, typical included. The logic stepped its search twice a clock cycle, so WE was high only for a moment and the code advanced every two cycles instead of four. The clock bridge (adc_bridge) had a low threshold at 0.3 VDD and a high one at 0.7 VDD. On the slow clock edge it gave X between them, and Verilog takes both 0 to X and X to 1 as rising edges. The power bench's stimulus had the same bridge.
+
+Both bridges now have one threshold at half the supply. The logic's own tests passed throughout, because their bench drives the clock with sharper edges and a 1 ns bridge delay.
+
 ## Whole-array supply ramp did not converge
 
 A macro run that ramps VDD and VDDA from 0 V stopped in ngspice with "timestep too small" between 0.29 and 0.42 V of the ramp, whatever the ramp time. The 256 cross-coupled cells all leave their metastable point in the same few nanoseconds, and the PSP model, which has no voltage limiting in its compiled form, gives Newton steps that overshoot.
@@ -23,3 +29,13 @@ Capacitance on any of several groups of nodes moved the failure away in a bisect
 ## Maximum step of 200 ns
 
 `tran 200n 440u uic` stopped at the first time point. The macro bench now uses a 50 ns maximum step, which costs little because the accesses set the step for most of each cycle.
+
+## No read at slow_cold
+
+In the CI run of the macro bench at slow_cold the first calibration access raised WL15 only 1.9 us after the falling edge, so the rising edge ended every access before the replica tripped. SAE never fired, every calibration read failed and the search ended in CAL_FAIL with 256 bit errors. The precharge one-shot and the wordline path are built from delay stages of L = 2 um, and at ss, 0 C and 0.45 V each stage is slow enough already. The 10 fF that `cshunt` adds to every node makes them several times slower again.
+
+The delay stages need to be sized for the slow corner with the real load, and the bench needs a way past the NaN that does not load every node. Until then the slow_cold rows stay on the pending list.
+
+## NaN at fast_hot even with cshunt
+
+The macro bench at fast_hot still stopped with "timestep too small" at 110 us of the CI run, after 27 cycles, so `cshunt=1e-14` is not a full cure. At fast_hot and at the other corners away from typical the log also shows "time reversal in Icarus Shim VPI" lines. They come from d_cosim when ngspice rejects a time step after the logic has already advanced, and they are a second reason to find a cure for the NaN rather than more step control.
