@@ -32,20 +32,22 @@ Figures are from schematics with estimated wire loads. The CI run is `signoff ru
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Run |
 |---|---|---|---|---|---|---|---|
-| whole_typical, whole_corners: bit errors | 0 | 256 | 256 | stopped at 110 us | 256 | 256 | CI |
-| pattern_040: bit errors (stretch, 0.40 V) | 0 | 256 | | | | | CI |
+| whole_typical, whole_corners: bit errors | 0 | 256 | 256 (run voided) | stopped at 110 us | 256 (run voided) | 256 (run voided) | CI |
+| pattern_040: bit errors (stretch, 0.40 V) | 0 | 256 (run voided) | | | | | CI |
 | access_slow_cold: read access (us) | 1.5 | 0.39 | no read fired | | 1.08 | 0.56 | CI |
 | leakage_fast_hot, leakage_typical: array leakage (pA a bit) | 400, 100 | 5.13 | | 340.55 | | | CI |
 | leakage_periphery: periphery leakage (nA) | reported | 4.87 | | 293.9 | | | CI |
 | hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | signoff sim snm |
 | sa_offset: sigma (mV) | 15 | 9.74 | 9.63 | 9.91 | 9.64 | 9.86 | signoff sim offset |
-| active_power (nW) | 250 | POWER | | | | | CI |
+| active_power (nW) | 250 | no value, the script's own check failed (stimulus bridge fault) | | | | | CI |
 | lone_read_fast_hot: bit errors | 0 | | | 0 | | | CI |
 | low_clock_fast_hot: bit errors after 1 ms of low clock | 0 | | | 0 | | | CI |
 
 After the bridge fix, a 36 us run of the macro bench at typical wrote 00 and FF to word 31, read both back, and locked code 1 with READY at 29 us (a hand-run copy of the bench deck, cut short at 36 us).
 
 The booster's step per code at 0.45 V is 20.3 mV (code 1) to 155.9 mV (code 7) at sf_cold and 22.6 to 168.5 mV at slow_cold (`make booster`, `doc/booster.md`).
+
+A run marked voided printed d_cosim's "time reversal in Icarus Shim VPI" error lines, which signoff takes as an ngspice error. The figure shown is what the measurement script gives on that run's record. That CI run ended in SIGNOFF FAIL, because whole_typical failed and was not yet on the pending list. Its wall time was 3 h 15 min.
 
 Open items, with their reasons, are in `signoff/pending`.
 

@@ -38,4 +38,4 @@ The delay stages need to be sized for the slow corner with the real load, and th
 
 ## NaN at fast_hot even with cshunt
 
-The macro bench at fast_hot still stopped with "timestep too small" at 110 us of the CI run, after 27 cycles, so `cshunt=1e-14` is not a full cure. At fast_hot and at the other corners away from typical the log also shows "time reversal in Icarus Shim VPI" lines. They come from d_cosim when ngspice rejects a time step after the logic has already advanced, and they are a second reason to find a cure for the NaN rather than more step control.
+The macro bench at fast_hot still stopped with "timestep too small" at 110 us of the CI run, after 27 cycles, so `cshunt=1e-14` is not a full cure. At fast_hot and at the other corners away from typical the log also shows "time reversal in Icarus Shim VPI" lines. They come from d_cosim when ngspice rejects a time step after the logic has already advanced, and they are a second reason to find a cure for the NaN rather than more step control. signoff takes these lines as an ngspice error and voids the run, so the macro rows at those corners give no value until the rejected steps near logic events are gone.
