@@ -33,8 +33,10 @@ def deck(header, netlist, vdd, pattern, stop_us):
     """Read word 0, stop the clock high, read it again, stop the clock low."""
     first_stop = 4 + stop_us
     second_stop = first_stop + stop_us
-    # cshunt: ngspice otherwise stops after some clock edges with NaN in the Newton solution
-    lines = [f"* leakage, {pattern}", f".include {header}", f".include {netlist}", ".options cshunt=1e-14"]
+    # cshunt: ngspice otherwise stops after some clock edges with NaN in the Newton solution.
+    # trtol=1: with the default of 7 and long steps the run stops at the second clock stop.
+    lines = [f"* leakage, {pattern}", f".include {header}", f".include {netlist}",
+             ".options cshunt=1e-14 trtol=1 klu"]
     lines += [f".include {Path.cwd() / 'netlist' / level}" for level in LEVELS]
     lines += [f"Vdd vdd 0 {vdd}", f"Vdda vdda 0 {vdd}",
               # Clock high, one low half at 2 us, high until first_stop, then low to the end
@@ -55,7 +57,8 @@ def deck(header, netlist, vdd, pattern, stop_us):
     # Average the supplies over the last quarter of each stop
     windows = {"high": (first_stop - stop_us / 4, first_stop), "low": (second_stop - stop_us / 4, second_stop)}
     lines.append(".control")
-    lines.append(f"tran 50n {second_stop}u 0 50n uic")
+    # Steps of up to 1 us while the clock is stopped, where nothing switches
+    lines.append(f"tran 50n {second_stop}u 0 1u uic")
     for stop, (start, end) in windows.items():
         lines.append(f"meas tran array_{stop} avg i(vdda) from={start}u to={end}u")
         lines.append(f"meas tran periphery_{stop} avg i(vdd) from={start}u to={end}u")

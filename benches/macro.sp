@@ -9,8 +9,9 @@
 * ngspice stops a few nanoseconds after some clock edges with NaN in every node of the
 * Newton solution. A 10 fF capacitor from every node to ground (cshunt) avoids it. It slows
 * each node and adds to the switching power, so access time and power read pessimistic.
-* XSPICE devices hold trtol at 1 or below.
-.options cshunt=1e-14 trtol=1
+* ngspice cuts trtol to 1 where XSPICE devices are present. xtrtol sets 3, which saves
+* about a third of the run time. At 7 most corners stopped with NaN within a few cycles.
+.options cshunt=1e-14 trtol=3 klu
 
 * Supplies, at their full value from the start
 * ngspice does not converge through a ramp of the whole array from 0 V, so the
@@ -37,7 +38,10 @@ aout [ddone dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dc2 dc1 
 * edge, and Verilog counts 0 to X and X to 1 as two rising edges of the clock.
 .model tolog adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20n fall_delay=20n)
 .model fromlog dac_bridge(out_low=0 out_high={vdd} t_rise=30n t_fall=30n)
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/macro_logic.vvp"]
+* Icarus runs in whole nanoseconds. With the default output delay of 1 ns that rounding
+* makes d_cosim cut back an accepted step, and a rejected retry then moves ngspice
+* behind the logic ("time reversal"). 20 ns, about a gate delay at 0.5 V, avoids it.
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/macro_logic.vvp"] delay=20n
 
 * Logic outputs into the macro through the impedance of a small cell
 Rce ce cem 20k
@@ -82,8 +86,11 @@ save v(clk) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(done)
 + v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7)
 + v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 
-* Run until the pattern is done, at most 110 cycles
+* Run until the pattern is done, at most 110 cycles. A failed calibration ends the run
+* at once, because the measurement counts every bit wrong after CAL_FAIL.
+set xtrtol=3
 stop when v(done) > 0.2
+stop when v(cal_fail) > 0.2
 tran 50n 440u 0 50n uic
 
 * Record the run's cost: CPU time, iterations and time points

@@ -182,17 +182,32 @@ def test_power_stimulus_window(tmp_path):
 
     # Fill follows ready, then the window, then idle
     first = next(index for index, edge in enumerate(edges) if edge["ready"] == "1") + 1
-    fill = edges[first:first + 32]
-    window = edges[first + 32:first + 64]
+    opens = next(index for index, edge in enumerate(edges) if edge["window"] == "1")
+    fill = edges[first:opens]
+    window = edges[opens:opens + 32]
+    assert 1 <= len(fill) <= 8
     assert all(edge["uce"] == "1" and edge["uwe"] == "1" for edge in fill)
-    assert sorted(int(edge["ua"]) for edge in fill) == list(range(32))
-    assert [edge["window"] for edge in edges] == ["0"] * (first + 32) + ["1"] * 32 + ["0"] * (90 - first - 64)
+    filled = [int(edge["ua"]) for edge in fill]
+    assert filled == sorted(set(filled))
+    assert [edge["window"] for edge in edges] == ["0"] * opens + ["1"] * 32 + ["0"] * (90 - opens - 32)
     reads = sum(edge["uce"] == "1" and edge["uwe"] == "0" for edge in window)
     writes = sum(edge["uce"] == "1" and edge["uwe"] == "1" for edge in window)
     assert (reads, writes) == (8, 8)
-    assert all(edge["uce"] == "0" for edge in edges[first + 64:])
+
+    # Every word that the window reads holds data the stimulus wrote
+    known = set(filled)
+    for edge in window:
+        if edge["uce"] == "1" and edge["uwe"] == "0":
+            assert int(edge["ua"]) in known
+        if edge["uce"] == "1" and edge["uwe"] == "1":
+            known.add(int(edge["ua"]))
+    assert all(edge["uce"] == "0" for edge in edges[opens + 32:])
     assert "power_stim: window done, 0 read mismatches" in output
-    print(f"window of 32 cycles from edge {first + 33} with {reads} reads and {writes} writes")
+
+    # Done rises a few edges after the window closes
+    done = next(index for index, edge in enumerate(edges) if edge["done"] == "1")
+    assert opens + 32 < done <= opens + 37
+    print(f"{len(fill)} fill writes, window of 32 cycles from edge {opens + 1} with {reads} reads and {writes} writes")
 
 
 def test_checkerboard_stimulus(tmp_path):

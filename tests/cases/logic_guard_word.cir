@@ -3,7 +3,8 @@
 .subckt logic_guard_word clk ce we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 c2 c1 c0
 + q7 q6 q5 q4 q3 q2 q1 q0 vdd=0.5
 
-.model guard_a2d adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n fall_delay=1n)
+* One threshold, so a slow edge never passes through X
+.model guard_a2d adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20n fall_delay=20n)
 .model guard_d2a dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
 .model guard_inv d_inverter(rise_delay=1n fall_delay=1n)
 .model guard_and d_and(rise_delay=1n fall_delay=1n)

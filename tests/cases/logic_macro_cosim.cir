@@ -6,7 +6,8 @@
 vclk clk 0 pulse(0 {vdd} 2u 20n 20n 1.98u 4u)
 vrst rst_n 0 pwl(0 0 9u 0 9.02u {vdd})
 
-.model logic_a2d adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n fall_delay=1n)
+* One threshold, so a slow edge never passes through X
+.model logic_a2d adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20n fall_delay=20n)
 .model logic_d2a dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
 .model logic_dut d_cosim simulation="ivlng" sim_args=["@VVP@"]
 

@@ -12,7 +12,7 @@ module logic_power_tb;
   wire  [4:0] core_a;
   wire  [7:0] core_d;
   wire  [2:0] code;
-  wire  [15:0] stim;
+  wire  [16:0] stim;
 
   doolim_power_stim stimulus (
       .in ({clk, ready, core_q}),
@@ -55,8 +55,8 @@ module logic_power_tb;
     rst_n = 1'b1;
     for (int edge_count = 1; edge_count <= 90; edge_count++) begin
       @(posedge clk);
-      $display("edge %0d ready %b window %b uce %b uwe %b ua %0d ud %02x q %02x",
-               edge_count, ready, stim[0], stim[15], stim[14], stim[13:9], stim[8:1], core_q);
+      $display("edge %0d ready %b window %b uce %b uwe %b ua %0d ud %02x q %02x done %b",
+               edge_count, ready, stim[0], stim[15], stim[14], stim[13:9], stim[8:1], core_q, stim[16]);
     end
     $finish;
   end

@@ -38,4 +38,16 @@ The delay stages need to be sized for the slow corner with the real load, and th
 
 ## NaN at fast_hot even with cshunt
 
-The macro bench at fast_hot still stopped with "timestep too small" at 110 us of the CI run, after 27 cycles, so `cshunt=1e-14` is not a full cure. At fast_hot and at the other corners away from typical the log also shows "time reversal in Icarus Shim VPI" lines. They come from d_cosim when ngspice rejects a time step after the logic has already advanced, and they are a second reason to find a cure for the NaN rather than more step control. signoff takes these lines as an ngspice error and voids the run, so the macro rows at those corners give no value until the rejected steps near logic events are gone.
+The macro bench at fast_hot still stopped with "timestep too small" at 110 us of the CI run, after 27 cycles, so `cshunt=1e-14` is not a full cure. At fast_hot and at the other corners away from typical the log also shows "time reversal in Icarus Shim VPI" lines, which signoff takes as an ngspice error. The next note has their cause and fix.
+
+## Time reversal in the Icarus shim
+
+Icarus runs the logic in whole nanoseconds, so its output time lags the ngspice time point by up to 1 ns. The default d_cosim output delay is also 1 ns. Whenever the lag exceeded the delay, d_cosim cut back a step that ngspice had already accepted, and if the shortened step then failed, ngspice fell behind the logic and the shim printed "time reversal". The d_cosim models of the macro and power benches now have an output delay of 20 ns, about one gate delay of the logic at 0.5 V. A 20 us macro run at sf_cold printed two such lines with the default delay and none with 20 ns.
+
+## Run time of the macro bench
+
+ngspice sets trtol to 1 in any deck with XSPICE devices, which the rest of the bench does not need. A seven-cycle macro run at typical took 16,563 iterations and 523 s with trtol 1 and KLU, and 9,015 iterations and 269 s with `set xtrtol=7`. The KLU solver saved a further 13 %, because 91 % of the time goes into evaluating the PSP devices. At trtol 7, however, five of the six corner runs stopped with NaN within 51 us, so the macro and power benches use `set xtrtol=3`. At that setting 15 cycles took 61 s a cycle at typical with seven runs sharing the machine, and every corner but fast_hot ran through them.
+
+## NaN from the PSP gate current
+
+The NaN that stops the transient runs is not Newton overshoot. The last accepted time point before the failure is finite and well inside the rails, yet every retry from it fails down to a step of 1e-19 s, with the first NaN on a gate input node (`clk` in the fast_hot run). The failure at the first falling edge at fast_hot reproduced in about a minute without any XSPICE device, and it did not depend on the adc_bridge, KLU or gmin. It went away with trapezoidal or first-order integration, a 10 ns maximum step or 30 fF of cshunt, but trapezoidal integration failed at every corner in longer runs. In a copy of the kit models with the PSP gate current switched off (`swigate = 0`) the same repro passed, and two full-speed runs (trtol 7) that had stopped at 20 us and 15 us ran through 60 us. The kit's models are used unchanged in every bench, so the runs keep cshunt and a moderate trtol, and fast_hot still stops at its first falling edge.
