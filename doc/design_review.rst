@@ -64,8 +64,9 @@ Findings on the plan
    * - R7
      - The power window starts before READY, or reads words never written.
      - high
-     - All 32 words are written first. The power script fails unless READY is high, CAL_FAIL
-       low, 16 accesses happened in the window and every read returned its data.
+     - Every word that the window reads before writing it is written first, after READY. The
+       power script fails unless READY is high, CAL_FAIL low, 16 accesses happened in the
+       window and every read returned its data.
      - power bench. ``tests/test_power_measure.py`` with a missing and a garbled record.
    * - R8
      - Mismatch spreads the boost a write needs by about one code step, so the locked code can
@@ -90,7 +91,9 @@ Findings on the plan
    * - R11
      - CPU time of the macro bench over signoff's default of 30 minutes.
      - high
-     - Calibration on word 31, four cycles a code. Only measured nodes are saved.
+     - Calibration on word 31, four cycles a code. Only measured nodes are saved. The run uses
+       KLU and ``xtrtol`` 3, stops at CAL_FAIL, and signoff stops it after 100 minutes. It still
+       needs about 1,900 iterations a cycle, over the 700 planned (``macro_runtime`` pending).
      - CPU time and iterations a cycle of the whole_typical run, recorded with each landing.
    * - R12
      - Every row driver sits on VBOOST, so a bank sized on one row gives a fraction of the step.
@@ -102,8 +105,10 @@ Findings on the plan
    * - R13
      - Six macro runs plus a fault aimed at a macro row exceed the CI time aim.
      - medium
-     - Faults aim only at short benches.
-     - CI wall time recorded with each landing.
+     - Faults aim only at short benches. The power window fills only the words that it reads
+       (at most eight cycles instead of 32), and the leakage bench steps up to 1 us while the
+       clock is stopped.
+     - CI wall time recorded with each landing (``ci_time`` pending).
 
 Second review
 -------------

@@ -28,26 +28,27 @@ This is a first cut of the whole circuit in transistors. It is simulated from sc
 
 ## Results
 
-Figures are from schematics with estimated wire loads. The CI run is `signoff run signoff/doolim.toml` on a clean clone of commit de9476f. That run had a fault in the macro bench's clock bridge, which clocked the calibration logic twice a cycle, so every macro figure below comes from a run in which calibration could not write (`doc/design_notes.md`). The bridge is fixed and the macro rows have not been run again since, so they are on the pending list.
+Figures are from schematics with estimated wire loads. "CI" is `.ci/run` on a clean clone of commit 2bab417 with an empty HOME, which ended in SIGNOFF OPEN with 7 of 16 specification items met. Its wall time was 100 min (6,009 s), of which `signoff run` took 5,907 s.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Run |
 |---|---|---|---|---|---|---|---|
-| whole_typical, whole_corners: bit errors | 0 | 256 | 256 (run voided) | stopped at 110 us | 256 (run voided) | 256 (run voided) | CI |
-| pattern_040: bit errors (stretch, 0.40 V) | 0 | 256 (run voided) | | | | | CI |
-| access_slow_cold: read access (us) | 1.5 | 0.39 | no read fired | | 1.08 | 0.56 | CI |
-| leakage_fast_hot, leakage_typical: array leakage (pA a bit) | 400, 100 | 5.13 | | 340.55 | | | CI |
-| leakage_periphery: periphery leakage (nA) | reported | 4.87 | | 293.9 | | | CI |
-| hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | signoff sim snm |
-| sa_offset: sigma (mV) | 15 | 9.74 | 9.63 | 9.91 | 9.64 | 9.86 | signoff sim offset |
-| active_power (nW) | 250 | no value, the script's own check failed (stimulus bridge fault) | | | | | CI |
+| whole_typical, whole_corners: bit errors | 0 | 0 | 256 (CAL_FAIL, no access time) | stopped at 2.01 us (NaN) | stopped at 74.9 us (NaN) | stopped at 184.2 us (NaN) | CI |
+| pattern_040: bit errors (stretch, 0.40 V) | 0 | 0 | | | | | CI |
+| access_slow_cold: read access (us) | 1.5 | 0.387 (1.474 at 0.40 V) | not measured | | | | CI |
+| locked code | | 1 (1 at 0.40 V) | 7 | | | | CI |
+| leakage_fast_hot, leakage_typical: array leakage (pA a bit) | 400, 100 | 5.13 | | 340.53 | | | CI |
+| leakage_periphery: periphery leakage (nA) | reported | 4.871 | | 293.914 | | | CI |
+| hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | signoff sim snm; CI worst 129.43 |
+| sa_offset: sigma (mV) | 15 | 9.74 | 9.63 | 9.91 | 9.64 | 9.86 | signoff sim offset; CI worst 9.914 |
+| active_power (nW) | 250 | 226.2 | | | | | CI |
 | lone_read_fast_hot: bit errors | 0 | | | 0 | | | CI |
 | low_clock_fast_hot: bit errors after 1 ms of low clock | 0 | | | 0 | | | CI |
 
-After the bridge fix, a 36 us run of the macro bench at typical wrote 00 and FF to word 31, read both back, and locked code 1 with READY at 29 us (a hand-run copy of the bench deck, cut short at 36 us).
+At slow_cold the first calibration access raises WL15 too late for SAE to fire before the rising edge, so every code fails and the run ends at CAL_FAIL after 34 cycles. The runs marked NaN stopped with "timestep too small" (`doc/design_notes.md`). The macro run at typical ran 98 min on one thread for 79 cycles, 176,547 iterations and 44,497 time points, so 2,235 iterations and 75 s a cycle with eight runs sharing the machine. Active power includes the 10 fF that the bench adds to every node (cshunt), so it reads high.
+
+In that CI run `.ci/run` itself exited 1, because it compared the whole last line of `signoff run` with the bare words SIGNOFF OPEN. The comparison now takes the verdict at the start of the line. The same run also met active_power while the row was still on the pending list, and the row has been removed since. Neither change was followed by another whole CI run.
 
 The booster's step per code at 0.45 V is 20.3 mV (code 1) to 155.9 mV (code 7) at sf_cold and 22.6 to 168.5 mV at slow_cold (`make booster`, `doc/booster.md`).
-
-A run marked voided printed d_cosim's "time reversal in Icarus Shim VPI" error lines, which signoff takes as an ngspice error. The figure shown is what the measurement script gives on that run's record. That CI run ended in SIGNOFF FAIL, because whole_typical failed and was not yet on the pending list. Its wall time was 3 h 15 min.
 
 Open items, with their reasons, are in `signoff/pending`.
 
