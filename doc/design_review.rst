@@ -92,8 +92,8 @@ Findings on the plan
      - CPU time of the macro bench over signoff's default of 30 minutes.
      - high
      - Calibration on word 31, four cycles a code. Only measured nodes are saved. The run uses
-       KLU and ``xtrtol`` 3, stops at CAL_FAIL, and signoff stops it after 100 minutes. It still
-       needs about 1,900 iterations a cycle, over the 700 planned (``macro_runtime`` pending).
+       KLU and ``xtrtol`` 3, stops at CAL_FAIL, and signoff stops it after 112 minutes. It still
+       needs about 2,235 iterations a cycle, over the 700 planned (``macro_runtime`` pending).
      - CPU time and iterations a cycle of the whole_typical run, recorded with each landing.
    * - R12
      - Every row driver sits on VBOOST, so a bank sized on one row gives a fraction of the step.
