@@ -23,8 +23,9 @@ Idiff blb bl pwl(0 0 0.6u 0 0.61u {idiff} 0.8u {idiff} 0.81u 0)
 Vsae sae 0 pwl(0 0 1u 0 1.03u {vdd})
 Vsaen sae_n 0 pwl(0 {vdd} 1.02u {vdd} 1.05u 0)
 Xpre bl blb pre_n vdda doolim_precharge
-Xsa bl blb sae sae_n out vdd 0 doolim_sa
+Xsa bl blb sae sae_n out outb vdd 0 doolim_sa
 Cout out 0 2f
+Coutb outb 0 2f
 
 .control
 let low = -4n

@@ -4,7 +4,7 @@
 * sense amplifier at the foot. Row 0 sits next to the sense amplifier.
 .subckt doolim_column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
 + WL14 WL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
-+ WWL14 WWL15 PRE_N SAE SAE_N OUT VDDA VDD VSS
++ WWL14 WWL15 PRE_N SAE SAE_N OUT OUTB VDDA VDD VSS
 
 * Cells
 Xcell0 BL BLB WL0 WWL0 VDDA VSS doolim_bitcell
@@ -31,6 +31,6 @@ Cblb BLB VSS 10f
 
 * Column foot
 Xpre BL BLB PRE_N VDDA doolim_precharge
-Xsa BL BLB SAE SAE_N OUT VDD VSS doolim_sa
+Xsa BL BLB SAE SAE_N OUT OUTB VDD VSS doolim_sa
 
 .ends doolim_column

@@ -81,7 +81,7 @@ Xrc15 RBL RBLB VSS VDDA VSS doolim_repcell
 Crbl RBL VSS 10f
 Crblb RBLB VSS 10f
 Xrpre RBL RBLB PRE_N VDDA doolim_precharge
-Xrsa RBL RBLB VSS VDD ROUT VDD VSS doolim_sa
+Xrsa RBL RBLB VSS VDD ROUT ROUTB VDD VSS doolim_sa
 
 * Replica trip, only inside an access
 Xrt1 RBL RTRIP VDD VSS doolim_inv
