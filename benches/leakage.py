@@ -11,7 +11,7 @@ from waves import MeasureError, figure, progress, run, supply
 
 BITS = 256
 LEVELS = ["doolim_column.sp", "doolim_array.sp", "doolim_decoder.sp", "doolim_booster.sp",
-          "doolim_timing.sp", "doolim_analog.sp"]
+          "doolim_timing.sp", "doolim_sdone.sp", "doolim_analog.sp"]
 
 # Stored value of cell (row, column) for each data pattern
 PATTERNS = {

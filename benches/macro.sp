@@ -6,12 +6,8 @@
 .param vdd=0.5
 
 * Simulator options
-* ngspice stops a few nanoseconds after some clock edges with NaN in every node of the
-* Newton solution. A 10 fF capacitor from every node to ground (cshunt) avoids it. It slows
-* each node and adds to the switching power, so access time and power read pessimistic.
-* ngspice cuts trtol to 1 where XSPICE devices are present. xtrtol sets 3, which saves
-* about a third of the run time. At 7 most corners stopped with NaN within a few cycles.
-.options cshunt=1e-14 trtol=3 klu
+* ngspice sets trtol to 1 where XSPICE devices are present, and xtrtol below restores it.
+.options trtol=7 klu
 
 * Supplies, at their full value from the start
 * ngspice does not converge through a ramp of the whole array from 0 V, so the
@@ -21,12 +17,11 @@ Vdda vdda 0 {vdd}
 .include macro_powerup.inc
 
 * Clock, 250 kHz, high first; reset low for two cycles
-Vclkref clkref 0 pulse(1 0 2u 30n 30n 1.97u 4u)
-Bclk clkdrv 0 V = v(vdd)*v(clkref)
-Rclk clkdrv clk 20k
-Vrstref rstref 0 pwl(0 0 9u 0 9.03u 1)
-Brst rstdrv 0 V = v(vdd)*v(rstref)
-Rrst rstdrv rst_n 20k
+* Both come through kit standard cells, so the macro sees the edges of real logic.
+Vclkraw clkraw 0 pulse({vdd} 0 2u 1n 1n 1.999u 4u)
+Xclkbuf clk clkraw vdd 0 sg13g2_buf_2
+Vrstraw rstraw 0 pwl(0 0 9u 0 9.001u {vdd})
+Xrstbuf rst_n rstraw vdd 0 sg13g2_buf_1
 
 * Calibration logic and the pattern source
 ain [clk rst_n q7 q6 q5 q4 q3 q2 q1 q0] [dclk drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] tolog
@@ -37,31 +32,31 @@ aout [ddone dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dc2 dc1 
 * One threshold at half the supply. A band between two thresholds gives X on a slow
 * edge, and Verilog counts 0 to X and X to 1 as two rising edges of the clock.
 .model tolog adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20n fall_delay=20n)
-.model fromlog dac_bridge(out_low=0 out_high={vdd} t_rise=30n t_fall=30n)
+.model fromlog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 * Icarus runs in whole nanoseconds. With the default output delay of 1 ns that rounding
 * makes d_cosim cut back an accepted step, and a rejected retry then moves ngspice
 * behind the logic ("time reversal"). 20 ns, about a gate delay at 0.5 V, avoids it.
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/macro_logic.vvp"] delay=20n
 
-* Logic outputs into the macro through the impedance of a small cell
-Rce ce cem 20k
-Rwe we wem 20k
-Ra0 a0 a0m 20k
-Ra1 a1 a1m 20k
-Ra2 a2 a2m 20k
-Ra3 a3 a3m 20k
-Ra4 a4 a4m 20k
-Rd0 d0 d0m 20k
-Rd1 d1 d1m 20k
-Rd2 d2 d2m 20k
-Rd3 d3 d3m 20k
-Rd4 d4 d4m 20k
-Rd5 d5 d5m 20k
-Rd6 d6 d6m 20k
-Rd7 d7 d7m 20k
-Rc0 code0 code0m 20k
-Rc1 code1 code1m 20k
-Rc2 code2 code2m 20k
+* Logic outputs into the macro through kit standard cells
+Xbce cem ce vdd 0 sg13g2_buf_1
+Xbwe wem we vdd 0 sg13g2_buf_1
+Xba0 a0m a0 vdd 0 sg13g2_buf_1
+Xba1 a1m a1 vdd 0 sg13g2_buf_1
+Xba2 a2m a2 vdd 0 sg13g2_buf_1
+Xba3 a3m a3 vdd 0 sg13g2_buf_1
+Xba4 a4m a4 vdd 0 sg13g2_buf_1
+Xbd0 d0m d0 vdd 0 sg13g2_buf_1
+Xbd1 d1m d1 vdd 0 sg13g2_buf_1
+Xbd2 d2m d2 vdd 0 sg13g2_buf_1
+Xbd3 d3m d3 vdd 0 sg13g2_buf_1
+Xbd4 d4m d4 vdd 0 sg13g2_buf_1
+Xbd5 d5m d5 vdd 0 sg13g2_buf_1
+Xbd6 d6m d6 vdd 0 sg13g2_buf_1
+Xbd7 d7m d7 vdd 0 sg13g2_buf_1
+Xbcode0 code0m code0 vdd 0 sg13g2_buf_1
+Xbcode1 code1m code1 vdd 0 sg13g2_buf_1
+Xbcode2 code2m code2 vdd 0 sg13g2_buf_1
 
 * Macro, its outputs loaded by the logic's inputs
 Xmacro clk cem wem a0m a1m a2m a3m a4m d0m d1m d2m d3m d4m d5m d6m d7m code0m code1m code2m

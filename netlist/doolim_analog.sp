@@ -46,9 +46,14 @@ Xbc21 CODE2 CODE2I VDD VSS doolim_inv
 Xbc22 CODE2I CODE2C VDD VSS doolim_inv
 
 * Timing and registers
-Xtim CLKC CEC WEC A0C A1C A2C A3C A4C D0C D1C D2C D3C D4C D5C D6C D7C
+Xtim CLKC CEC WEC A0C A1C A2C A3C A4C D0C D1C D2C D3C D4C D5C D6C D7C SD0 SD1
 + PRE_N ACCW WLEN WRPH_N SAE0 SAE0_N SAE1 SAE1_N WDEN QLAT BOOST
-+ AR0 AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VDDA VDD VSS doolim_timing
++ AR0 AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VBOOST VDDA VDD VSS doolim_timing
+
+* Sense done
+Xsd OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15
++ OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 OUTB12 OUTB13 OUTB14 OUTB15
++ SD0 SD1 VDD VSS doolim_sdone
 
 * Row decoder and drivers
 Xdec AR1 AR2 AR3 AR4 ACCW WLEN WRPH_N
@@ -78,5 +83,20 @@ Xio4 BL8 BLB8 BL9 BLB9 OUT8 OUT9 AR0 DR4 WDEN QLAT Q4 VDD VSS doolim_io
 Xio5 BL10 BLB10 BL11 BLB11 OUT10 OUT11 AR0 DR5 WDEN QLAT Q5 VDD VSS doolim_io
 Xio6 BL12 BLB12 BL13 BLB13 OUT12 OUT13 AR0 DR6 WDEN QLAT Q6 VDD VSS doolim_io
 Xio7 BL14 BLB14 BL15 BLB15 OUT14 OUT15 AR0 DR7 WDEN QLAT Q7 VDD VSS doolim_io
+
+* Control wire across the sixteen columns, estimated: 65 um of Metal2 at 0.2 fF/um
+Cpre PRE_N VSS 13f
+Csae0 SAE0 VSS 13f
+Csae0n SAE0_N VSS 13f
+Csae1 SAE1 VSS 13f
+Csae1n SAE1_N VSS 13f
+Cwden WDEN VSS 13f
+Cqlat QLAT VSS 13f
+Car0 AR0 VSS 13f
+
+* Decoder controls along the sixteen rows, estimated: 40 um of Metal2
+Cacc ACCW VSS 8f
+Cwlen WLEN VSS 8f
+Cwrph WRPH_N VSS 8f
 
 .ends doolim_analog

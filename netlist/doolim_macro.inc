@@ -2,7 +2,11 @@
 
 * Leaves, netlisted from cells/ by make
 .include ../build/doolim_bitcell.spice
-.include ../build/doolim_repcell.spice
+.include ../build/doolim_repread.spice
+.include ../build/doolim_repwcell.spice
+.include ../build/doolim_bitload.spice
+.include ../build/doolim_hinv.spice
+.include ../build/doolim_rplreset.spice
 .include ../build/doolim_precharge.spice
 .include ../build/doolim_sa.spice
 .include ../build/doolim_io.spice
@@ -12,7 +16,6 @@
 .include ../build/doolim_nand3.spice
 .include ../build/doolim_nor2.spice
 .include ../build/doolim_drv.spice
-.include ../build/doolim_dly.spice
 .include ../build/doolim_dffn.spice
 .include ../build/doolim_boost_switch.spice
 .include ../build/doolim_boost_unit.spice
@@ -23,4 +26,5 @@
 .include doolim_decoder.sp
 .include doolim_booster.sp
 .include doolim_timing.sp
+.include doolim_sdone.sp
 .include doolim_analog.sp

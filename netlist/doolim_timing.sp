@@ -1,13 +1,14 @@
 * Doolim timing
 
-* Every access is a self-timed sequence started by the falling edge of CLK: a
-* precharge pulse, WWL low then WL high, the replica bitline firing the sense
-* amplifiers, then the output latch (read) or the write phase with the boost
-* (write), and a done latch that ends the access by itself. The rising edge
-* also ends an access that is still running.
-.subckt doolim_timing CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7
+* Every access is started by the falling edge of CLK and ends by itself. Each
+* window ends on a replica of what it waits for: the precharge on a replica
+* bitline pair, the wordline on the replica row, the sense on a replica bitline
+* read by the replica row, the output latch on a replica output latch, and the
+* write on a replica bitcell written beside the selected row. The rising edge
+* ends an access that is still running.
+.subckt doolim_timing CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SD0 SD1
 + PRE_N ACCW WLEN WRPH_N SAE0 SAE0_N SAE1 SAE1_N WDEN QLAT BOOST
-+ AR0 AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VDDA VDD VSS
++ AR0 AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VBOOST VDDA VDD VSS
 
 * Falling-edge input registers
 Xffce CE CLK CER VDD VSS doolim_dffn
@@ -28,107 +29,186 @@ Xffd7 D7 CLK DR7 VDD VSS doolim_dffn
 Xwen WER WERN VDD VSS doolim_inv
 Xa0n AR0 AR0N VDD VSS doolim_inv
 
-* Precharge pulse from the falling edge
-* The registers settle inside this pulse, so the access below never sees a stale CER.
+* Clock phases
 Xclkb CLK CLKB VDD VSS doolim_inv
-Xpd1 CLKB PD1 VDD VSS doolim_dly
-Xpd2 PD1 PD2 VDD VSS doolim_dly
-Xpd3 PD2 PD3 VDD VSS doolim_dly
-Xpd4 PD3 CLKBD VDD VSS doolim_dly
-Xpdn CLKBD CLKBDN VDD VSS doolim_inv
-Xpre CLKB CLKBDN PREA VDD VSS doolim_nand2
-Xpreb PREA PREB VDD VSS doolim_inv
-Xpred PREB PRE_N VDD VSS doolim_drv
+Xclkh CLKB CLKH VDD VSS doolim_inv
 
-* Access, held until done or the rising edge
-Xacc1 CLKB CLKBD CER ACC1 VDD VSS doolim_nand3
-Xacc2 PRE_N DONEN ACC2 VDD VSS doolim_nand2
-Xacc3 ACC1 ACC2 ACC3 VDD VSS doolim_nor2
-Xacc4 ACC3 ACCN VDD VSS doolim_inv
-Xacc5 ACCN ACC VDD VSS doolim_inv
+* Access request, for the low half of the clock
+* CER still holds the last cycle's request for a register delay after the edge. A
+* stale request only starts a precharge that the replica pair cannot finish in time.
+Xst1 CLKB CER STARTN VDD VSS doolim_nand2
+Xst2 STARTN START VDD VSS doolim_inv
 
-* WWL falls before WL rises, and WL falls before WWL rises
-Xwd1 ACC ACCDN VDD VSS doolim_dly
-Xwd2 ACCN ACCDN WLA VDD VSS doolim_nor2
-Xwd3 WLA WLB VDD VSS doolim_inv
-Xwd4 WLB WLEN VDD VSS doolim_drv
-Xwd5 ACCN ACCDN ACCWA VDD VSS doolim_nand2
-Xwd6 ACCWA ACCWB VDD VSS doolim_inv
-Xwd7 ACCWB ACCW VDD VSS doolim_drv
+* Precharge replica pair, reset while CLK is high
+Xplr RPL RPLB CLKH CLKB VDDA VSS doolim_rplreset
+Xplp RPL RPLB PRE_N VDDA doolim_precharge
+Xplsa RPL RPLB VSS VDD RPLO RPLOB VDD VSS doolim_sa
+Xpll0 RPL RPLB VSS doolim_bitload
+Xpll1 RPL RPLB VSS doolim_bitload
+Xpll2 RPL RPLB VSS doolim_bitload
+Xpll3 RPL RPLB VSS doolim_bitload
+Xpll4 RPL RPLB VSS doolim_bitload
+Xpll5 RPL RPLB VSS doolim_bitload
+Xpll6 RPL RPLB VSS doolim_bitload
+Xpll7 RPL RPLB VSS doolim_bitload
+Xpll8 RPL RPLB VSS doolim_bitload
+Xpll9 RPL RPLB VSS doolim_bitload
+Xpll10 RPL RPLB VSS doolim_bitload
+Xpll11 RPL RPLB VSS doolim_bitload
+Xpll12 RPL RPLB VSS doolim_bitload
+Xpll13 RPL RPLB VSS doolim_bitload
+Xpll14 RPL RPLB VSS doolim_bitload
+Xpll15 RPL RPLB VSS doolim_bitload
+* A fifth more wire than a real bitline, so the replica finishes last.
+Cpl RPL VSS 12f
+Cplb RPLB VSS 12f
+Xpld RPL PRDN VDD VSS doolim_hinv
+Xplq PRDN PRDONE VDD VSS doolim_inv
 
-* Replica row and column
-* One hard-wired cell discharges RBL, fifteen idle ones and a dummy sense amplifier load it
-* like a real bitline, so the trip follows the read current over process, supply and temperature.
-Xrrow VDD ACCW WLEN VDD RWL RWWL VDD VSS doolim_rowdrv
-Crwl RWL VSS 20f
-Crwwl RWWL VSS 20f
-Xrc0 RBL RBLB RWL VDDA VSS doolim_repcell
-Xrc1 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc2 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc3 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc4 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc5 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc6 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc7 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc8 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc9 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc10 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc11 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc12 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc13 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc14 RBL RBLB VSS VDDA VSS doolim_repcell
-Xrc15 RBL RBLB VSS VDDA VSS doolim_repcell
+* Precharge while the access has started, the replica is not yet up and no wordline is on
+Xpr1 START PRDN RWLL PREA VDD VSS doolim_nand3
+Xpr2 PREA PREB VDD VSS doolim_inv
+Xpr3 PREB PRE_N VDD VSS doolim_drv
+Xpr4 PREB PRE_N VDD VSS doolim_drv
+Xpr5 PREB PRE_N VDD VSS doolim_drv
+
+* Access, from the end of the precharge until done or the rising edge
+Xac1 START PRDONE DONEN ACCN VDD VSS doolim_nand3
+Xac2 ACCN ACC VDD VSS doolim_inv
+
+* WWL low until the replica WL is down again, WL only once the replica WWL is down
+Xaw1 ACC RWLH ACCWN VDD VSS doolim_nor2
+Xaw2 ACCWN ACCW VDD VSS doolim_drv
+Xwl1 ACC RWWLL WLENN VDD VSS doolim_nand2
+Xwl2 WLENN WLEN VDD VSS doolim_drv
+
+* Replica row, on the boosted rail like the selected row
+Xrrow VDD ACCW WLEN WRPH_N RWL RWWL VBOOST VSS doolim_rowdrv
+* A real wordline carries 32 access gates and 9.6 fF of wire.
+Crwl RWL VSS 15f
+Crwwl RWWL VSS 18f
+Xrws1 RWL RWLL VDD VSS doolim_inv
+Xrws2 RWLL RWLH VDD VSS doolim_inv
+Xrww1 RWWL RWWLL VDD VSS doolim_inv
+Xrww2 RWWLL RWWLH VDD VSS doolim_inv
+
+* Replica bitline for the sense
+* Four read stacks of four cells' width pull RBL. With sixteen cells' current on
+* sixteen bitlines' capacitance, RBL falls as fast as a real bitline read by one
+* nominal cell, and the replica spread is a quarter of one cell's.
+Xrr0 RBL RWL VDDA VSS doolim_repread
+Xrr1 RBL RWL VDDA VSS doolim_repread
+Xrr2 RBL RWL VDDA VSS doolim_repread
+Xrr3 RBL RWL VDDA VSS doolim_repread
 Crbl RBL VSS 10f
-Crblb RBLB VSS 10f
-Xrpre RBL RBLB PRE_N VDDA doolim_precharge
-Xrsa RBL RBLB VSS VDD ROUT ROUTB VDD VSS doolim_sa
+Xcrbl RBL VSS cap_cmim w=11u l=11u
+Xrp0 RBL RBL PRE_N VDDA doolim_precharge
+Xrp1 RBL RBL PRE_N VDDA doolim_precharge
+Xrp2 RBL RBL PRE_N VDDA doolim_precharge
+Xrp3 RBL RBL PRE_N VDDA doolim_precharge
+Xrp4 RBL RBL PRE_N VDDA doolim_precharge
+Xrp5 RBL RBL PRE_N VDDA doolim_precharge
+Xrp6 RBL RBL PRE_N VDDA doolim_precharge
+Xrp7 RBL RBL PRE_N VDDA doolim_precharge
+Xrp8 RBL RBL PRE_N VDDA doolim_precharge
+Xrp9 RBL RBL PRE_N VDDA doolim_precharge
 
 * Replica trip, only inside an access
 Xrt1 RBL RTRIP VDD VSS doolim_inv
-Xrt2 RTRIP ACCW RTA VDD VSS doolim_nand2
+Xrt2 RTRIP ACC RTA VDD VSS doolim_nand2
 Xrt3 RTA RT VDD VSS doolim_inv
 
 * Sense enables: on a write only the half-selected group fires
-Xs0a WER AR0N S0SEL VDD VSS doolim_nand2
-Xs0b RT S0SEL S0A VDD VSS doolim_nand2
+Xs0a WER AR0N FIRE0 VDD VSS doolim_nand2
+Xs0b RT FIRE0 S0A VDD VSS doolim_nand2
 Xs0c S0A SAE0 VDD VSS doolim_drv
 Xs0d SAE0 SAE0_N VDD VSS doolim_drv
-Xs1a WER AR0 S1SEL VDD VSS doolim_nand2
-Xs1b RT S1SEL S1A VDD VSS doolim_nand2
+Xs1a WER AR0 FIRE1 VDD VSS doolim_nand2
+Xs1b RT FIRE1 S1A VDD VSS doolim_nand2
 Xs1c S1A SAE1 VDD VSS doolim_drv
 Xs1d SAE1 SAE1_N VDD VSS doolim_drv
 
-* Sense amplifier settling
-Xts1 RT TS1 VDD VSS doolim_dly
-Xts2 TS1 RTS VDD VSS doolim_dly
+* Sensed: every fired group of sense amplifiers has resolved
+Xsd0 SD0 SD0N VDD VSS doolim_inv
+Xsd1 SD1 SD1N VDD VSS doolim_inv
+Xok0 SD0N FIRE0 OK0 VDD VSS doolim_nand2
+Xok1 SD1N FIRE1 OK1 VDD VSS doolim_nand2
+Xsn1 OK0 OK1 RT SENSEDN VDD VSS doolim_nand3
+Xsn2 SENSEDN SENSED VDD VSS doolim_inv
 
-* Output latch open on a read
-Xql1 RTS WERN ACC QLA VDD VSS doolim_nand3
+* Read: open the output latch once sensed
+Xql1 SENSED WERN ACC QLA VDD VSS doolim_nand3
 Xql2 QLA QLAT VDD VSS doolim_drv
 
-* Write phase, then the boost
-Xwp1 RTS WER ACC WPA VDD VSS doolim_nand3
+* Write: WWL up with WL once sensed, then the boost once the replica WWL is up
+Xwp1 SENSED WER ACC WPA VDD VSS doolim_nand3
 Xwp2 WPA WRPH VDD VSS doolim_inv
 Xwp3 WRPH WRPH_N VDD VSS doolim_drv
-Xbs1 WRPH BSD VDD VSS doolim_dly
-Xbs2 BSD ACCN BOOST VDD VSS doolim_nor2
-
-* Access length after the sense
-Xtp1 RTS TP1 VDD VSS doolim_dly
-Xtp2 TP1 TP2 VDD VSS doolim_dly
-Xtp3 TP2 TP3 VDD VSS doolim_dly
-Xtp4 TP3 TP4 VDD VSS doolim_dly
-Xtp5 TP4 TP5 VDD VSS doolim_dly
-Xtp6 TP5 RTX VDD VSS doolim_dly
-
-* Done latch, cleared while CLK is high
-Xdn1 RTX ACC DNA VDD VSS doolim_nand2
-Xdn2 DNA DONE VDD VSS doolim_inv
-Xdl1 CLK DONEN DL VDD VSS doolim_nor2
-Xdl2 DONE DL DONEN VDD VSS doolim_nor2
+Xbs1 WRPH RWWLH BSA VDD VSS doolim_nand2
+Xbs2 BSA BOOST VDD VSS doolim_inv
 
 * Write drivers on through the whole write
 Xwe1 ACCW WER WEA VDD VSS doolim_nand2
 Xwe2 WEA WDEN VDD VSS doolim_drv
+
+* Replica output latch and replica write driver, one bit I/O
+* Its latch is also open while CLK is high, so it is cleared before every access,
+* and its input is SENSED, which reaches the latch two gates after the real outputs.
+Xrl1 QLAT CLKH RQLATN VDD VSS doolim_nor2
+Xrl2 RQLATN RQLAT VDD VSS doolim_inv
+Xrio RWB RWBB VSS VSS SENSED VSS VSS RD WDEN RQLAT RQ VDD VSS doolim_io
+
+* Replica write cell, written with the opposite of what it holds on every write
+Xrwc RWB RWBB RWL RWWL VDDA VSS RWQ RWQB doolim_repwcell
+Xrwl0 RWB RWBB VSS doolim_bitload
+Xrwl1 RWB RWBB VSS doolim_bitload
+Xrwl2 RWB RWBB VSS doolim_bitload
+Xrwl3 RWB RWBB VSS doolim_bitload
+Xrwl4 RWB RWBB VSS doolim_bitload
+Xrwl5 RWB RWBB VSS doolim_bitload
+Xrwl6 RWB RWBB VSS doolim_bitload
+Xrwl7 RWB RWBB VSS doolim_bitload
+Xrwl8 RWB RWBB VSS doolim_bitload
+Xrwl9 RWB RWBB VSS doolim_bitload
+Xrwl10 RWB RWBB VSS doolim_bitload
+Xrwl11 RWB RWBB VSS doolim_bitload
+Xrwl12 RWB RWBB VSS doolim_bitload
+Xrwl13 RWB RWBB VSS doolim_bitload
+Xrwl14 RWB RWBB VSS doolim_bitload
+Crwb RWB VSS 10f
+Crwbb RWBB VSS 10f
+Xrwq1 RWQ RWQN VDD VSS doolim_inv
+Xrwq2 RWQN RWQS VDD VSS doolim_inv
+Xrwd RWQN CLK RD VDD VSS doolim_dffn
+Xrwd1 RD RDN VDD VSS doolim_inv
+Xwd1 RWQS RD WBOTH0 VDD VSS doolim_nor2
+Xwd2 RWQN RDN WBOTH1 VDD VSS doolim_nor2
+Xwd3 WBOTH0 WBOTH1 WDONEN VDD VSS doolim_nor2
+Xwd4 WDONEN WDONE VDD VSS doolim_inv
+
+* Done, by the replica latch on a read or the replica cell on a write
+Xdn1 RQ WERN DRD VDD VSS doolim_nand2
+Xdn2 WDONE WER DWR VDD VSS doolim_nand2
+Xdn3 DRD DWR DANY VDD VSS doolim_nand2
+Xdn4 DANY ACC DNA VDD VSS doolim_nand2
+Xdn5 DNA DONE VDD VSS doolim_inv
+
+* Done latch, cleared while CLK is high
+Xdl1 CLKH DONEN DL VDD VSS doolim_nor2
+Xdl2 DONE DL DONEN VDD VSS doolim_nor2
+
+* Local wire, estimated at 10 um of Metal1 a net
+Cw1 CLKB VSS 2f
+Cw2 CLKH VSS 2f
+Cw3 START VSS 2f
+Cw4 ACC VSS 3f
+Cw5 PRDONE VSS 2f
+Cw6 RT VSS 2f
+Cw7 SENSED VSS 2f
+Cw8 DONEN VSS 2f
+Cw9 WER VSS 2f
+Cw10 AR0N VSS 2f
+Cw11 RD VSS 2f
+Cw12 RQ VSS 2f
 
 .ends doolim_timing
