@@ -161,7 +161,7 @@ def draw_bitcell(layout, devices):
         canvas.place(devices["cell_n"], read, ROW_WWL, rotation=1)
         canvas.place(devices["cell_n"], read, ROW_STORE, rotation=1)
 
-        # Latch half: pull-down, pull-up, and the cut-off PMOS under the pull-down
+        # Latch half: pull-down, pull-up, and the cut-off PMOS in the pull-down path
         canvas.place(devices["cell_n"], nmos, ROW_STORE, rotation=1)
         canvas.place(devices["cell_p"], pmos, ROW_STORE, rotation=1)
         canvas.place(devices["cell_p"], pmos, ROW_CUTOFF, rotation=1)

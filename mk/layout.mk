@@ -29,3 +29,9 @@ layout-rules: build/doolim_column.gds
 # Regenerate the committed plot of the column
 layout-plot: build/doolim_column.gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_column.py
+
+# Sign off the column on its own as part of make check
+.PHONY: check-column
+check: check-column
+check-column: all
+	signoff run signoff/doolim_column.toml
