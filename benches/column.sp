@@ -14,9 +14,9 @@ XP out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bench_driver
 
-* Access timing, in us: precharge ends, WL rises, SAE fires, output is read
-.param pre_end1=1.0 wl_up1=1.1 sae1=1.7 read1=2.1 end1=2.3
-.param pre_end2=4.0 wl_up2=4.1 sae2=4.7 read2=5.1 end2=5.3
+* Access timing, in us: precharge ends, WL rises, SAE fires, the access ends
+.param pre_end1=1.0 wl_up1=1.1 sae1=1.7 end1=2.3
+.param pre_end2=4.0 wl_up2=4.1 sae2=4.7 end2=5.3
 .param edge=30n
 
 * Precharge, on until each access, through the driver impedance of the timing block
@@ -112,7 +112,7 @@ XNsel sel_n out 0 0 sg13_lv_nmos w=0.3u l=0.25u ng=1
 save v(vdd) v(bl) v(blb) v(sae) v(out) v(outb) v(wl15) v(wwl15) v(wl14) v(pre_n) v(xcol.xcell15.q) v(xcol.xcell14.q)
 tran 5n 5.6u uic
 
-* Swing at SAE, and the outputs once the latch has resolved
+* Swing at SAE, and the outputs 0.4 us after each SAE (times typed from the params above)
 meas tran supply find v(vdd) at=0.5u
 let half = supply / 2
 meas tran sae_at1 when v(sae)=half rise=1

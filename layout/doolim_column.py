@@ -44,7 +44,6 @@ PRECHARGE_GATE = -1.1
 PRECHARGE_LINES = -1.54
 PRECHARGE_SUPPLY = -0.66
 FOOT_STACK = -3.0
-FOOT_RAIL = -2.49
 LATCH_N = -4.4
 LATCH_P = -5.9
 HEAD = -7.1
@@ -318,14 +317,14 @@ def draw_sense_amp(layout, devices):
     canvas.poly_contact(2.28, FOOT_STACK)
     canvas.rect(METAL1, 0.0, FOOT_STACK - 0.11, 2.28, FOOT_STACK + 0.11)
 
-    # Foot VSS rail with substrate ties, down from the array's VSS rails
-    canvas.rect(METAL1, VSS_LEFT - 0.23, FOOT_RAIL - 0.105, VSS_RIGHT + 0.23, FOOT_RAIL + 0.105)
+    # Foot VSS rail through the top pad, with substrate ties, down from the array's VSS rails
+    canvas.rect(METAL1, VSS_LEFT - 0.23, vss_pad - 0.105, VSS_RIGHT + 0.23, vss_pad + 0.105)
     for x in (VSS_LEFT, VSS_RIGHT):
-        canvas.place(devices["ptap"], x, FOOT_RAIL)
-        canvas.via1(x, FOOT_RAIL, m1="x")
-        canvas.via2(x, FOOT_RAIL)
+        canvas.place(devices["ptap"], x, vss_pad)
+        canvas.via1(x, vss_pad, m1="x")
+        canvas.via2(x, vss_pad)
 
-    # Latch NMOS: BL bus above (ends and B gates), BLB bus below (middle and A gates)
+    # Latch rows, NMOS then PMOS: BL bus above (ends and B gates), BLB bus below (middle and A gates)
     for row, tail in ((LATCH_N, tail_n), (LATCH_P, None)):
         device = devices["latch_n"] if row == LATCH_N else devices["latch_p"]
         pads, gates = chain(canvas, device, 4, MIDDLE, row)
@@ -352,7 +351,7 @@ def draw_sense_amp(layout, devices):
             canvas.rect(METAL2, pads[1], row - 0.1, pads[3], row + 0.1)
 
     # Head: MPH from TAIL_P (top pad) to VDD (bottom pad), gate SAE_N on the left
-    head_pads, head_gates = chain(canvas, devices["sa_head"], 1, MIDDLE, HEAD, rotation=1)
+    head_pads, _ = chain(canvas, devices["sa_head"], 1, MIDDLE, HEAD, rotation=1)
     canvas.via1(MIDDLE, head_pads[1], m1="x")
     canvas.rect(METAL2, MIDDLE - 0.1, head_pads[1], MIDDLE + 0.1, LATCH_P)
     canvas.rect(GATPOLY, 2.59, HEAD - 0.15, 2.92, HEAD + 0.15)
