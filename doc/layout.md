@@ -79,7 +79,7 @@ On the column, `latchup.py` finds 99 N+ areas and 36 substrate ties, and passes.
 
 ## Results
 
-`signoff run signoff/doolim_column.toml`, run on commit 90a367a, ends with SIGNOFF PASS:
+`signoff run signoff/doolim_column.toml`, run in a clean clone of commit 89a44d9, ends with SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
