@@ -2,7 +2,6 @@
 
 * One column, drawn and extracted. Row 15 holds 1 and every other row holds 0.
 * Row 15 is read first, against fifteen opposite cells, then row 14.
-.param vdd=0.5
 
 * Supplies
 Vdd vdd 0 {vdd}

@@ -15,7 +15,7 @@ def main():
             one = (row == 0) == (column % 2 == 0)
             high, low = ("vdd", "0") if one else ("0", "vdd")
             cell = f"xmacro.xarr.xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={{{high}}} v({cell}.qb)={{{low}}}")
+            lines.append(f".ic v({cell}_q)={{{high}}} v({cell}_qb)={{{low}}}")
     target = pathlib.Path(__file__).with_name("lone_state.inc")
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}")

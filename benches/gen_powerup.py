@@ -18,7 +18,7 @@ def main():
         for row in range(16):
             high, low = ("vdd", "0") if chooser.random() < 0.5 else ("0", "vdd")
             cell = f"xmacro.xarr.xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={{{high}}} v({cell}.qb)={{{low}}}")
+            lines.append(f".ic v({cell}_q)={{{high}}} v({cell}_qb)={{{low}}}")
     target = pathlib.Path(__file__).with_name("macro_powerup.inc")
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}")

@@ -10,7 +10,7 @@ from pathlib import Path
 from waves import MeasureError, figure, progress, run, supply
 
 BITS = 256
-LEVELS = ["doolim_column.sp", "doolim_array.sp", "doolim_decoder.sp", "doolim_booster.sp",
+LEVELS = ["doolim_array.sp", "doolim_decoder.sp", "doolim_booster.sp",
           "doolim_timing.sp", "doolim_sdone.sp", "doolim_analog.sp"]
 
 # Stored value of cell (row, column) for each data pattern
@@ -24,46 +24,43 @@ CLASSES = {"uniform": ("zeros", "ones"), "checkerboard": ("checker", "inverse")}
 STOPS = ("high", "low")
 
 
+REGISTERS = ["ffce", "ffwe"] + [f"ffa{bit}" for bit in range(5)] + [f"ffd{bit}" for bit in range(8)]
+
+
 def settle_us(process):
     """How long the clock stays stopped: floating bitlines settle in tens of leakage time constants."""
     return 40 if process == "ff" else 200
 
 
-def deck(header, netlist, vdd, pattern, stop_us):
-    """Read word 0, stop the clock high, read it again, stop the clock low."""
-    first_stop = 4 + stop_us
-    second_stop = first_stop + stop_us
-    # cshunt: ngspice otherwise stops after some clock edges with NaN in the Newton solution.
-    # trtol=1: with the default of 7 and long steps the run stops at the second clock stop.
-    lines = [f"* leakage, {pattern}", f".include {header}", f".include {netlist}",
-             ".options cshunt=1e-14 trtol=1 klu"]
+def deck(header, netlist, vdd, pattern, stop, stop_us):
+    """The idle macro with its clock stopped high or low from the start, and no clock edge at all."""
+    lines = [f"* leakage, {pattern}, clock {stop}", f".include {header}", f".include {netlist}",
+             ".options klu"]
     lines += [f".include {Path.cwd() / 'netlist' / level}" for level in LEVELS]
-    lines += [f"Vdd vdd 0 {vdd}", f"Vdda vdda 0 {vdd}",
-              # Clock high, one low half at 2 us, high until first_stop, then low to the end
-              f"Vclk clkdrv 0 pwl(0 {vdd} 2u {vdd} 2.03u 0 4u 0 4.03u {vdd} {first_stop}u {vdd} {first_stop + 0.03}u 0)",
-              "Rclk clkdrv clk 20k",
-              # A read request around each falling edge
-              f"Vce cedrv 0 pwl(0 {vdd} 3u {vdd} 3.03u 0 {first_stop - 1}u 0 {first_stop - 0.97}u {vdd}"
-              f" {first_stop + 1}u {vdd} {first_stop + 1.03}u 0)",
-              "Rce cedrv ce 20k"]
-    inputs = " ".join(["clk", "ce", "0"] + ["0"] * 5 + ["0"] * 8 + ["0"] * 3)
+    clock = vdd if stop == "high" else 0
+    lines += [f"Vdd vdd 0 {vdd}", f"Vdda vdda 0 {vdd}", f"Vclk clk 0 {clock}"]
+    inputs = " ".join(["clk", "0", "0"] + ["0"] * 5 + ["0"] * 8 + ["0"] * 3)
     lines.append(f"Xmacro {inputs} q0 q1 q2 q3 q4 q5 q6 q7 vdda vdd 0 doolim_analog")
+
+    # Hold the stored data and the input registers (CE, WE, A and D all 0) in the operating point
     for row in range(16):
         for column in range(16):
             high, low = (vdd, 0) if PATTERNS[pattern](row, column) else (0, vdd)
             cell = f"xmacro.xarr.xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+            lines.append(f".ic v({cell}_q)={high} v({cell}_qb)={low}")
+    for register in REGISTERS:
+        flop = f"xmacro.xtim.x{register}"
+        lines.append(f".ic v({flop}.master_in)=0 v({flop}.master_out)={vdd}"
+                     f" v({flop}.slave_in)={vdd} v({flop}.slave_out)=0")
 
-    # Average the supplies over the last quarter of each stop
-    windows = {"high": (first_stop - stop_us / 4, first_stop), "low": (second_stop - stop_us / 4, second_stop)}
+    # Release them and let the floating nodes settle, then average the supplies over the last quarter
     lines.append(".control")
-    # Steps of up to 1 us while the clock is stopped, where nothing switches
-    lines.append(f"tran 50n {second_stop}u 0 1u uic")
-    for stop, (start, end) in windows.items():
-        lines.append(f"meas tran array_{stop} avg i(vdda) from={start}u to={end}u")
-        lines.append(f"meas tran periphery_{stop} avg i(vdd) from={start}u to={end}u")
-        lines.append(f"meas tran precharge_{stop} min v(xmacro.pre_n) from={start}u to={end}u")
-        lines.append(f"meas tran boost_{stop} max v(xmacro.boost) from={start}u to={end}u")
+    lines.append(f"tran 50n {stop_us}u 0 1u")
+    start, end = 0.75 * stop_us, stop_us
+    lines.append(f"meas tran array_{stop} avg i(vdda) from={start}u to={end}u")
+    lines.append(f"meas tran periphery_{stop} avg i(vdd) from={start}u to={end}u")
+    lines.append(f"meas tran precharge_{stop} min v(xmacro.pre_n) from={start}u to={end}u")
+    lines.append(f"meas tran boost_{stop} max v(xmacro.boost) from={start}u to={end}u")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -117,11 +114,14 @@ def measure(arguments):
     if not all(names.values()):
         raise MeasureError("SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_PROCESS must be set")
     vdd = supply(None)
-    stop_us = settle_us(names["PROCESS"])
     currents = {}
+    stop_us = settle_us(names["PROCESS"])
     for pattern in PATTERNS:
-        progress(f"leakage: {pattern}, clock stopped {stop_us} us each way")
-        values = simulate(Path(names["DIR"]) / pattern, deck(names["HEADER"], names["NETLIST"], vdd, pattern, stop_us))
+        progress(f"leakage: {pattern}, clock stopped high and low for {stop_us} us each")
+        values = {}
+        for stop in STOPS:
+            text = deck(names["HEADER"], names["NETLIST"], vdd, pattern, stop, stop_us)
+            values.update(simulate(Path(names["DIR"]) / f"{pattern}_{stop}", text))
         currents[pattern] = standby(values, vdd)
         progress(f"leakage: {pattern} array " + ", ".join(
             f"{currents[pattern][stop][0] / BITS * 1e12:.1f} pA a bit (clock {stop})" for stop in STOPS))

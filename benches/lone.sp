@@ -1,11 +1,5 @@
 * Doolim lone-cell read and low-clock hold
 .include ../netlist/doolim_macro.inc
-.param vdd=0.55
-
-* Simulator options
-* ngspice stops a few nanoseconds after some clock edges with NaN in every node of the
-* Newton solution. A 10 fF capacitor from every node to ground (cshunt) avoids it.
-.options cshunt=1e-14
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -39,7 +33,7 @@ Cq7 q7 0 3f
 
 .control
 save v(vdd) v(clk) v(xmacro.pre_n) v(xmacro.bl0) v(xmacro.blb0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.wl0) v(xmacro.wwl0)
-+ v(xmacro.xarr.xcol0.xcell0.q) v(xmacro.xarr.xcol1.xcell0.q) v(xmacro.xarr.xcol2.xcell0.q) v(xmacro.xarr.xcol3.xcell0.q) v(xmacro.xarr.xcol4.xcell0.q) v(xmacro.xarr.xcol5.xcell0.q) v(xmacro.xarr.xcol6.xcell0.q) v(xmacro.xarr.xcol7.xcell0.q) v(xmacro.xarr.xcol8.xcell0.q) v(xmacro.xarr.xcol9.xcell0.q) v(xmacro.xarr.xcol10.xcell0.q) v(xmacro.xarr.xcol11.xcell0.q) v(xmacro.xarr.xcol12.xcell0.q) v(xmacro.xarr.xcol13.xcell0.q) v(xmacro.xarr.xcol14.xcell0.q) v(xmacro.xarr.xcol15.xcell0.q)
++ v(xmacro.xarr.xcol0.xcell0_q) v(xmacro.xarr.xcol1.xcell0_q) v(xmacro.xarr.xcol2.xcell0_q) v(xmacro.xarr.xcol3.xcell0_q) v(xmacro.xarr.xcol4.xcell0_q) v(xmacro.xarr.xcol5.xcell0_q) v(xmacro.xarr.xcol6.xcell0_q) v(xmacro.xarr.xcol7.xcell0_q) v(xmacro.xarr.xcol8.xcell0_q) v(xmacro.xarr.xcol9.xcell0_q) v(xmacro.xarr.xcol10.xcell0_q) v(xmacro.xarr.xcol11.xcell0_q) v(xmacro.xarr.xcol12.xcell0_q) v(xmacro.xarr.xcol13.xcell0_q) v(xmacro.xarr.xcol14.xcell0_q) v(xmacro.xarr.xcol15.xcell0_q)
 tran 50n 1006u 0 1u uic
 
 * Word 0 must read FF and word 1 00
@@ -81,68 +75,68 @@ let read_errors = read_errors + (q7_word0 lt half)
 let hold_errors = hold_errors + (q7_word1 gt half)
 
 * Row 0 must keep its data through the read and 1 ms of low clock
-meas tran read_cell0 find v(xmacro.xarr.xcol0.xcell0.q) at=100u
-meas tran low_cell0 find v(xmacro.xarr.xcol0.xcell0.q) at=1001u
+meas tran read_cell0 find v(xmacro.xarr.xcol0.xcell0_q) at=100u
+meas tran low_cell0 find v(xmacro.xarr.xcol0.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell0 gt half) ne 1)
 let hold_errors = hold_errors + ((low_cell0 gt half) ne 1)
-meas tran read_cell1 find v(xmacro.xarr.xcol1.xcell0.q) at=100u
-meas tran low_cell1 find v(xmacro.xarr.xcol1.xcell0.q) at=1001u
+meas tran read_cell1 find v(xmacro.xarr.xcol1.xcell0_q) at=100u
+meas tran low_cell1 find v(xmacro.xarr.xcol1.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell1 gt half) ne 0)
 let hold_errors = hold_errors + ((low_cell1 gt half) ne 0)
-meas tran read_cell2 find v(xmacro.xarr.xcol2.xcell0.q) at=100u
-meas tran low_cell2 find v(xmacro.xarr.xcol2.xcell0.q) at=1001u
+meas tran read_cell2 find v(xmacro.xarr.xcol2.xcell0_q) at=100u
+meas tran low_cell2 find v(xmacro.xarr.xcol2.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell2 gt half) ne 1)
 let hold_errors = hold_errors + ((low_cell2 gt half) ne 1)
-meas tran read_cell3 find v(xmacro.xarr.xcol3.xcell0.q) at=100u
-meas tran low_cell3 find v(xmacro.xarr.xcol3.xcell0.q) at=1001u
+meas tran read_cell3 find v(xmacro.xarr.xcol3.xcell0_q) at=100u
+meas tran low_cell3 find v(xmacro.xarr.xcol3.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell3 gt half) ne 0)
 let hold_errors = hold_errors + ((low_cell3 gt half) ne 0)
-meas tran read_cell4 find v(xmacro.xarr.xcol4.xcell0.q) at=100u
-meas tran low_cell4 find v(xmacro.xarr.xcol4.xcell0.q) at=1001u
+meas tran read_cell4 find v(xmacro.xarr.xcol4.xcell0_q) at=100u
+meas tran low_cell4 find v(xmacro.xarr.xcol4.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell4 gt half) ne 1)
 let hold_errors = hold_errors + ((low_cell4 gt half) ne 1)
-meas tran read_cell5 find v(xmacro.xarr.xcol5.xcell0.q) at=100u
-meas tran low_cell5 find v(xmacro.xarr.xcol5.xcell0.q) at=1001u
+meas tran read_cell5 find v(xmacro.xarr.xcol5.xcell0_q) at=100u
+meas tran low_cell5 find v(xmacro.xarr.xcol5.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell5 gt half) ne 0)
 let hold_errors = hold_errors + ((low_cell5 gt half) ne 0)
-meas tran read_cell6 find v(xmacro.xarr.xcol6.xcell0.q) at=100u
-meas tran low_cell6 find v(xmacro.xarr.xcol6.xcell0.q) at=1001u
+meas tran read_cell6 find v(xmacro.xarr.xcol6.xcell0_q) at=100u
+meas tran low_cell6 find v(xmacro.xarr.xcol6.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell6 gt half) ne 1)
 let hold_errors = hold_errors + ((low_cell6 gt half) ne 1)
-meas tran read_cell7 find v(xmacro.xarr.xcol7.xcell0.q) at=100u
-meas tran low_cell7 find v(xmacro.xarr.xcol7.xcell0.q) at=1001u
+meas tran read_cell7 find v(xmacro.xarr.xcol7.xcell0_q) at=100u
+meas tran low_cell7 find v(xmacro.xarr.xcol7.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell7 gt half) ne 0)
 let hold_errors = hold_errors + ((low_cell7 gt half) ne 0)
-meas tran read_cell8 find v(xmacro.xarr.xcol8.xcell0.q) at=100u
-meas tran low_cell8 find v(xmacro.xarr.xcol8.xcell0.q) at=1001u
+meas tran read_cell8 find v(xmacro.xarr.xcol8.xcell0_q) at=100u
+meas tran low_cell8 find v(xmacro.xarr.xcol8.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell8 gt half) ne 1)
 let hold_errors = hold_errors + ((low_cell8 gt half) ne 1)
-meas tran read_cell9 find v(xmacro.xarr.xcol9.xcell0.q) at=100u
-meas tran low_cell9 find v(xmacro.xarr.xcol9.xcell0.q) at=1001u
+meas tran read_cell9 find v(xmacro.xarr.xcol9.xcell0_q) at=100u
+meas tran low_cell9 find v(xmacro.xarr.xcol9.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell9 gt half) ne 0)
 let hold_errors = hold_errors + ((low_cell9 gt half) ne 0)
-meas tran read_cell10 find v(xmacro.xarr.xcol10.xcell0.q) at=100u
-meas tran low_cell10 find v(xmacro.xarr.xcol10.xcell0.q) at=1001u
+meas tran read_cell10 find v(xmacro.xarr.xcol10.xcell0_q) at=100u
+meas tran low_cell10 find v(xmacro.xarr.xcol10.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell10 gt half) ne 1)
 let hold_errors = hold_errors + ((low_cell10 gt half) ne 1)
-meas tran read_cell11 find v(xmacro.xarr.xcol11.xcell0.q) at=100u
-meas tran low_cell11 find v(xmacro.xarr.xcol11.xcell0.q) at=1001u
+meas tran read_cell11 find v(xmacro.xarr.xcol11.xcell0_q) at=100u
+meas tran low_cell11 find v(xmacro.xarr.xcol11.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell11 gt half) ne 0)
 let hold_errors = hold_errors + ((low_cell11 gt half) ne 0)
-meas tran read_cell12 find v(xmacro.xarr.xcol12.xcell0.q) at=100u
-meas tran low_cell12 find v(xmacro.xarr.xcol12.xcell0.q) at=1001u
+meas tran read_cell12 find v(xmacro.xarr.xcol12.xcell0_q) at=100u
+meas tran low_cell12 find v(xmacro.xarr.xcol12.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell12 gt half) ne 1)
 let hold_errors = hold_errors + ((low_cell12 gt half) ne 1)
-meas tran read_cell13 find v(xmacro.xarr.xcol13.xcell0.q) at=100u
-meas tran low_cell13 find v(xmacro.xarr.xcol13.xcell0.q) at=1001u
+meas tran read_cell13 find v(xmacro.xarr.xcol13.xcell0_q) at=100u
+meas tran low_cell13 find v(xmacro.xarr.xcol13.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell13 gt half) ne 0)
 let hold_errors = hold_errors + ((low_cell13 gt half) ne 0)
-meas tran read_cell14 find v(xmacro.xarr.xcol14.xcell0.q) at=100u
-meas tran low_cell14 find v(xmacro.xarr.xcol14.xcell0.q) at=1001u
+meas tran read_cell14 find v(xmacro.xarr.xcol14.xcell0_q) at=100u
+meas tran low_cell14 find v(xmacro.xarr.xcol14.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell14 gt half) ne 1)
 let hold_errors = hold_errors + ((low_cell14 gt half) ne 1)
-meas tran read_cell15 find v(xmacro.xarr.xcol15.xcell0.q) at=100u
-meas tran low_cell15 find v(xmacro.xarr.xcol15.xcell0.q) at=1001u
+meas tran read_cell15 find v(xmacro.xarr.xcol15.xcell0_q) at=100u
+meas tran low_cell15 find v(xmacro.xarr.xcol15.xcell0_q) at=1001u
 let read_errors = read_errors + ((read_cell15 gt half) ne 0)
 let hold_errors = hold_errors + ((low_cell15 gt half) ne 0)
 meas tran wwl_rest min v(xmacro.wwl0) from=100u to=1001u
@@ -150,6 +144,6 @@ meas tran wl_rest max v(xmacro.wl0) from=100u to=1001u
 print read_errors hold_errors
 set wr_singlescale
 set wr_vecnames
-wrdata lone_waves.txt v(clk) v(xmacro.pre_n) v(xmacro.wl0) v(xmacro.wwl0) v(xmacro.bl0) v(xmacro.blb0) v(q0) v(xmacro.xarr.xcol0.xcell0.q) v(xmacro.xarr.xcol1.xcell0.q)
+wrdata lone_waves.txt v(clk) v(xmacro.pre_n) v(xmacro.wl0) v(xmacro.wwl0) v(xmacro.bl0) v(xmacro.blb0) v(q0) v(xmacro.xarr.xcol0.xcell0_q) v(xmacro.xarr.xcol1.xcell0_q)
 .endc
 .end

@@ -3,7 +3,6 @@
 * The whole macro with the calibration logic in d_cosim: reset, calibration,
 * then a checkerboard and its inverse on row 15 and column 15.
 .include ../netlist/doolim_macro.inc
-.param vdd=0.5
 
 * Simulator options
 * ngspice sets trtol to 1 where XSPICE devices are present, and xtrtol below restores it.
@@ -89,7 +88,7 @@ stop when v(cal_fail) > 0.2
 tran 50n 440u 0 50n uic
 
 * Record the run's cost: CPU time, iterations and time points
-rusage cputime totiter traniter tranpoints trancuts
+rusage all
 
 * Write the record for the measurement script
 let sae0 = v(xmacro.sae0)

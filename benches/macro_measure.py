@@ -2,9 +2,11 @@
 
 import sys
 
+import numpy as np
+
 from waves import (MeasureError, Memory, at, bits_text, bus, clock_cycles, crossings, figure,
                    locate, logic, measure_arguments, progress, read_record, run, supply,
-                   word_names)
+                   total_iterations, word_names)
 
 WORD_BITS = 8
 COLUMNS = 16
@@ -310,6 +312,16 @@ def measure(arguments):
     figure("reads", reads)
     figure("writes", writes)
     figure("cal_cycles", ready_cycle if ready_cycle is not None else len(cycles))
+
+    # Count the run's cost per clock cycle, start-up solution included
+    period = float(np.median(np.diff([cycle.rise for cycle in cycles]))) if len(cycles) > 1 else None
+    if period:
+        iterations = total_iterations(path.with_name("run.log"))
+        simulated = float(time[-1] - time[0]) / period
+        progress(f"macro: {iterations} Newton iterations over {simulated:.1f} cycles of {period * 1e6:.3f} us")
+        figure("iterations_per_cycle", iterations / simulated, 1)
+    else:
+        missing.append("iterations_per_cycle (fewer than two clock cycles)")
     if missing:
         raise MeasureError("not measured: " + ", ".join(missing))
     return 0

@@ -6,7 +6,6 @@
 * point, so a positive offset means BL must lead.
 .include ../build/doolim_precharge.spice
 .include ../build/doolim_sa.spice
-.param vdd=0.5
 .param idiff=0
 
 * Supplies

@@ -5,15 +5,11 @@
 * written, then 32 cycles with accesses on half of them.
 .include ../netlist/doolim_macro.inc
 .include ../build/doolim_cal_cells.spice
-.param vdd=0.5
 
 * Simulator options
-* ngspice stops a few nanoseconds after some clock edges with NaN in every node of the
-* Newton solution. A 10 fF capacitor from every node to ground (cshunt) avoids it. It slows
-* each node and adds to the switching power, so access time and power read pessimistic.
 * ngspice cuts trtol to 1 where XSPICE devices are present. xtrtol sets 3, which saves
 * about a third of the run time. At 7 most corners stopped with NaN within a few cycles.
-.options cshunt=1e-14 trtol=3 klu
+.options trtol=3 klu
 
 * Supplies, at their full value from the start
 Vdd vdd 0 {vdd}

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -83,6 +84,20 @@ def normal_name(name):
     if name.startswith("v(") and name.endswith(")"):
         name = name[2:-1]
     return name
+
+
+# Read the run's cost from the ngspice log
+def total_iterations(path):
+    """Newton iterations of the whole run (rusage totiter) from the ngspice log."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file, so the iteration count is unknown") from None
+    found = re.findall(r"^Total iterations = (\d+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{path}: no 'Total iterations' line from rusage")
+    return int(found[-1])
 
 
 class Record:

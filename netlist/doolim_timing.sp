@@ -65,15 +65,22 @@ Cplb RPLB VSS 12f
 Xpld RPL PRDN VDD VSS doolim_hinv
 Xplq PRDN PRDONE VDD VSS doolim_inv
 
+* Precharge-done latch, cleared while CLK is high
+* The replica pair leaks down once the precharge is off. Without the latch, its
+* detector restarted the precharge late in the low half (at fast and hot), and the
+* loop through PRE_N sat at the detector's threshold and chattered.
+Xpdl1 PRDONE PDL PDN VDD VSS doolim_nor2
+Xpdl2 CLKH PDN PDL VDD VSS doolim_nor2
+
 * Precharge while the access has started, the replica is not yet up and no wordline is on
-Xpr1 START PRDN RWLL PREA VDD VSS doolim_nand3
+Xpr1 START PDN RWLL PREA VDD VSS doolim_nand3
 Xpr2 PREA PREB VDD VSS doolim_inv
 Xpr3 PREB PRE_N VDD VSS doolim_drv
 Xpr4 PREB PRE_N VDD VSS doolim_drv
 Xpr5 PREB PRE_N VDD VSS doolim_drv
 
 * Access, from the end of the precharge until done or the rising edge
-Xac1 START PRDONE DONEN ACCN VDD VSS doolim_nand3
+Xac1 START PDL DONEN ACCN VDD VSS doolim_nand3
 Xac2 ACCN ACC VDD VSS doolim_inv
 
 * WWL low until the replica WL is down again, WL only once the replica WWL is down
@@ -203,6 +210,8 @@ Cw2 CLKH VSS 2f
 Cw3 START VSS 2f
 Cw4 ACC VSS 3f
 Cw5 PRDONE VSS 2f
+Cw13 PDN VSS 2f
+Cw14 PDL VSS 2f
 Cw6 RT VSS 2f
 Cw7 SENSED VSS 2f
 Cw8 DONEN VSS 2f

@@ -51,3 +51,34 @@ ngspice sets trtol to 1 in any deck with XSPICE devices, which the rest of the b
 ## NaN from the PSP gate current
 
 The NaN that stops the transient runs is not Newton overshoot. The last accepted time point before the failure is finite and well inside the rails, yet every retry from it fails down to a step of 1e-19 s, with the first NaN on a gate input node (`clk` in the fast_hot run). The failure at the first falling edge at fast_hot reproduced in about a minute without any XSPICE device, and it did not depend on the adc_bridge, KLU or gmin. It went away with trapezoidal or first-order integration, a 10 ns maximum step or 30 fF of cshunt, but trapezoidal integration failed at every corner in longer runs. In a copy of the kit models with the PSP gate current switched off (`swigate = 0`) the same repro passed, and two full-speed runs (trtol 7) that had stopped at 20 us and 15 us ran through 60 us. The kit's models are used unchanged in every bench, so the runs keep cshunt and a moderate trtol, and fast_hot still stops at its first falling edge.
+
+## Precharge restarted late in the low half
+
+The replica pair that ends the precharge (RPL, RPLB in doolim_timing) floats once PRE_N is high, and it leaks down with sixteen bit loads on it. In a macro run at fast_hot with the cshunt capacitors removed, RPL fell back through the detector's threshold about 1.8 us after the falling edge. Because the detector output went straight into the precharge NAND, the precharge came on again in the idle part of the low half, pulled RPL up and went off again, so the loop through PRE_N sat at the detector's threshold and chattered. Each turn costs bitline charge, and the transient run stopped there with NaN.
+
+The detector now sets a latch (Xpdl1, Xpdl2, two NOR gates), which the high half of the clock clears like the done latch. The precharge and the access take the latched state, so a leaking replica pair cannot restart the precharge, and one precharge per access is guaranteed. The latch adds one NOR delay to the end of the precharge and two to the start of the access.
+
+## NaN without cshunt
+
+The `cshunt` option added 10 fF from every node to ground, 2,504 capacitors that the circuit does not have, so it was removed from the macro, power, leakage and lone decks. Without it the macro runs stop with "timestep too small" again, and the cause is in the simulator and the model rather than in one node of the circuit.
+
+ngspice-45 evaluates an OSDI device, such as the kit's PSP 103, at the last Newton iterate (`prev_solve` is `CKTrhsOld` in `src/osdi/osdiload.c`), and it has no predictor for OSDI devices. When an attempt fails, `dctran.c` only backs the time off and divides the step by 8, so the retry starts from the failed iterate. `NIiter` also raises any iteration limit below 100 to 100, so every failed attempt costs 100 iterations. The compiled PSP model has no `$limit`, so nothing bounds a Newton step. When a latch passes its metastable point inside a large step, the Jacobian is nearly singular, an iterate lands far outside the rails, the exponential terms overflow and every later retry starts from NaN.
+
+Every device is finite at the last accepted point. In the fast_hot run that stops at 12.0411 us, all 2,640 circuit nodes were saved, then forced to their values at that point by voltage sources in an operating point, and no current of any source or device came out NaN or infinite. The NaN therefore comes from a Newton iterate, not from a bias at which the model itself fails.
+
+A deck that fails repeats exactly. The same deck with a different stop time ran through the failure point, so the failure depends on the step sequence and not on one event of the circuit.
+
+Runs of 42 us (ten cycles) were tried at typical, fast_hot and slow_cold, all without cshunt:
+
+| Attempt | typical | fast_hot | slow_cold |
+|---|---|---|---|
+| Bench as it was: `uic`, trtol 7, xtrtol 3, 50 ns maximum step | stopped at 14.26 us | stopped at 11.7 ns | stopped at 26 ns |
+| Operating point with the cells' `.ic` instead of `uic` | stopped at 14.04 us | stopped at 14.06 us | operating point failed (gmin and source stepping), also with pivtol 1e-20 and with `.ic` on every X and Y node |
+| Same, with the precharge-done latch of the note above | stopped at 14.11 us | stopped at 12.04 us | |
+| 5 ns maximum step throughout | | stopped at 15.91 us before the latch and 14.06 us with it, at about 2,500 iterations a cycle | |
+| Step limits from XSPICE `triangle` sources: 0.5 to 5 ns from the falling edge until the access ends, 1 to 10 ns for 100 ns after the rising edge, 2 ns for the first 2 us | stopped at 18.30 us at about 4,200 iterations a cycle | | started up with `uic`, stopped at 14.10 us |
+| Extracted column, `uic` | stopped at 14.30 us | stopped at the first time point | stopped at 26 ns |
+
+Earlier rounds (notes above) tried gmin, rshunt, pivtol, KLU, reltol 1e-4, maxord 1, trapezoidal integration, breakpoint combs and several maximum steps, with the same outcome. A copy of the kit's cards with `swigate = 0` avoided the NaN in one case, but the kit's models are used unchanged.
+
+No setting that keeps the kit's models and the simulator unchanged has run the macro through calibration at any corner without cshunt. The whole-circuit rows and the run-time row therefore stay on the pending list with this record. A simulator that restores the last accepted solution before it retries a failed step would remove the cause.
