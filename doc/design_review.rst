@@ -190,3 +190,127 @@ Changes to the plan
      - The macro bench starts at full supply from a seeded random power-up state of every
        cell. The supply ramp stays on the pending list.
      - macro bench.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was reviewed by reading its netlists, benches and the
+waveforms of a clean-clone CI run. Each finding is given with the change made for it and the
+run that covers it. Where that run does not reach its figure, the row is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The replica tripped when a nominal bitline had swung about 330 mV, so at slow_cold SAE
+       came after the rising edge and calibration ended in CAL_FAIL.
+     - high
+     - Four replica read stacks pull the replica bitline RBL, which carries a MIM capacitor
+       (``Xcrbl``) that sets the nominal swing at the trip. The macro bench prints swing_mv.
+     - column_read_mismatch study (``doc/studies.md``). swing_mv and access_slow_cold are not
+       measured, because the macro runs stop with NaN (pending).
+   * - F2
+     - A three-sigma weak read pair needs 1.9 us for 100 mV at slow_cold.
+     - high
+     - The replica setting comes from the read-yield rule of G3, within the 1.2 us access.
+       Every cell NMOS stays at L = 0.13 um (G1).
+     - column_read_mismatch study.
+   * - F3
+     - ``cshunt`` added 2,504 capacitors of 10 fF that the circuit does not have.
+     - high
+     - Removed from every deck. The estimated junction and wire loads stay, and the column's
+       wires come from its extraction.
+     - Every transient row. The NaN it hid is back (``doc/design_notes.md``, NaN without
+       cshunt), so the macro, power and lone rows are pending.
+   * - F4
+     - The precharge one-shot ended before a bitline left at 0 V by a write was back at VDDA.
+     - high
+     - The precharge ends on a replica bitline pair (RPL, RPLB) loaded like a real one, and a
+       latch holds its end until the rising edge.
+     - macro bench at slow_cold and fs_hot: not reached (NaN, pending).
+   * - F5
+     - A weak cell elsewhere in the array fails its writes at the locked code.
+     - high
+     - boost_guard, sized from the write_margin study (``doc/booster.md``).
+     - write_margin study.
+   * - F6
+     - Row-driver PMOS on VBOOST with gates at VDD, and every WWL on the boosted rail.
+     - medium
+     - Only the selected row's drivers are on VBOOST, with their PMOS gates driven to VBOOST.
+     - ``make booster`` (``doc/booster.md``).
+   * - F7
+     - The leakage bench had no mismatch.
+     - medium
+     - A fixed-seed mismatch run of the leakage bench at fast_hot.
+     - leakage mismatch study (``doc/studies.md``).
+   * - F8
+     - The sense-amplifier foot resolved 25 fF too slowly for its window at slow_cold.
+     - medium
+     - A foot of two W = 2 um devices in series, and SENSED taken from the sense amplifiers'
+       own outputs (``doolim_sdone``), so the write phase waits for the latch.
+     - column_read on the extracted column at slow_cold (``signoff/doolim_column.toml``),
+       column_read_mismatch study.
+   * - F9
+     - Delay stages of L = 2 um do not track what they time.
+     - medium
+     - Every window ends on a replica: precharge on RPL and RPLB, wordlines on the replica
+       row, sense on RBL, read on a replica output latch, write on a replica cell.
+     - macro bench at sf_cold and fs_hot: not reached (NaN). Crossing runs: not run.
+   * - F10
+     - The macro run cost 2,235 iterations a cycle, and some corners stopped with NaN.
+     - high
+     - Every device was evaluated at the last accepted point of a failing run and all were
+       finite, so the NaN comes from Newton iterates. The attempts are listed in
+       ``doc/design_notes.md``. No cure that keeps the kit and ngspice unchanged was found.
+     - Row macro_iterations (pending).
+   * - F11
+     - The calibration search writes 00 and FF instead of a checkerboard and its inverse.
+     - medium
+     - Not changed yet.
+     - logic_search_pattern (pending).
+   * - F12
+     - The read state has almost no static margin, so a stored 0 is held by its charge.
+     - medium
+     - Every read state is bounded by the self-ending access.
+     - Read-state drift study (``doc/studies.md``).
+
+Review of the revisions
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Longer WL access devices would multiply the leakage of a mixed-data column.
+     - high
+     - Every cell NMOS stays at L = 0.13 um.
+     - leakage_fast_hot, on the extracted column.
+   * - G2
+     - A precharge in the high half leaves the bitlines floating for about 1.95 us before WL.
+     - high
+     - The precharge starts at the falling edge, ends on the replica pair, and the wordline
+       follows at once.
+     - lone_read_fast_hot (pending, NaN).
+   * - G3
+     - A trip at a fixed nominal swing and a three-sigma rule disagree about read yield.
+     - high
+     - The trip is set from one yield target, at most 0.1 % of macros misreading at
+       slow_cold, computed from both distributions.
+     - column_read_mismatch study.
+   * - G4
+     - 700 iterations a cycle make the macro runs too long for CI.
+     - medium
+     - At most 400 iterations a cycle (row macro_iterations).
+     - macro_iterations (pending, not measured).

@@ -14,12 +14,12 @@ build/doolim_column.gds: layout/doolim_column.py
 	@mkdir -p build
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/doolim_column.py
 
-# Leaves and the column level in one file for LVS. The estimated bitline
-# capacitors (Cbl, Cblb) are left out, because the drawn wires replace them.
+# Leaves and the column level in one file for LVS. The estimated bitline and
+# wordline capacitors are left out, because the drawn wires replace them.
 build/doolim_column.spice: $(COLUMN_LEAVES) netlist/doolim_column.sp
 	{ echo "* Doolim bit column for LVS, made by mk/layout.mk"; \
 	  cat $(COLUMN_LEAVES); \
-	  grep -v -E '^C(bl|blb) ' netlist/doolim_column.sp; } > $@
+	  grep -v -E '^C(bl|blb|wl[0-9]+|wwl[0-9]+) ' netlist/doolim_column.sp; } > $@
 	@! grep -q -E '^C' $@ || { echo "layout: a capacitor is left in $@"; rm -f $@; exit 1; }
 
 layout-rules: build/doolim_column.gds

@@ -29,6 +29,41 @@ Xcell15 BL BLB WL15 WWL15 VDDA VSS doolim_bitcell
 Cbl BL VSS 10f
 Cblb BLB VSS 10f
 
+* Wordline wire across the column, estimated
+* 7.1 um of poly and Metal1 a row, 0.84 fF in the extracted column
+Cwl0 WL0 VSS 0.85f
+Cwwl0 WWL0 VSS 0.85f
+Cwl1 WL1 VSS 0.85f
+Cwwl1 WWL1 VSS 0.85f
+Cwl2 WL2 VSS 0.85f
+Cwwl2 WWL2 VSS 0.85f
+Cwl3 WL3 VSS 0.85f
+Cwwl3 WWL3 VSS 0.85f
+Cwl4 WL4 VSS 0.85f
+Cwwl4 WWL4 VSS 0.85f
+Cwl5 WL5 VSS 0.85f
+Cwwl5 WWL5 VSS 0.85f
+Cwl6 WL6 VSS 0.85f
+Cwwl6 WWL6 VSS 0.85f
+Cwl7 WL7 VSS 0.85f
+Cwwl7 WWL7 VSS 0.85f
+Cwl8 WL8 VSS 0.85f
+Cwwl8 WWL8 VSS 0.85f
+Cwl9 WL9 VSS 0.85f
+Cwwl9 WWL9 VSS 0.85f
+Cwl10 WL10 VSS 0.85f
+Cwwl10 WWL10 VSS 0.85f
+Cwl11 WL11 VSS 0.85f
+Cwwl11 WWL11 VSS 0.85f
+Cwl12 WL12 VSS 0.85f
+Cwwl12 WWL12 VSS 0.85f
+Cwl13 WL13 VSS 0.85f
+Cwwl13 WWL13 VSS 0.85f
+Cwl14 WL14 VSS 0.85f
+Cwwl14 WWL14 VSS 0.85f
+Cwl15 WL15 VSS 0.85f
+Cwwl15 WWL15 VSS 0.85f
+
 * Column foot
 Xpre BL BLB PRE_N VDDA doolim_precharge
 Xsa BL BLB SAE SAE_N OUT OUTB VDD VSS doolim_sa

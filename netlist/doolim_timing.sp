@@ -91,9 +91,9 @@ Xwl2 WLENN WLEN VDD VSS doolim_drv
 
 * Replica row, on the boosted rail like the selected row
 Xrrow VDD ACCW WLEN WRPH_N RWL RWWL VBOOST VSS doolim_rowdrv
-* A real wordline carries 32 access gates and 9.6 fF of wire.
-Crwl RWL VSS 15f
-Crwwl RWWL VSS 18f
+* A real wordline carries 32 access gates and 13.4 fF of wire (16 extracted columns).
+Crwl RWL VSS 19f
+Crwwl RWWL VSS 22f
 Xrws1 RWL RWLL VDD VSS doolim_inv
 Xrws2 RWLL RWLH VDD VSS doolim_inv
 Xrww1 RWWL RWWLL VDD VSS doolim_inv

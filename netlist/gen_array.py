@@ -9,9 +9,6 @@ import pathlib
 ROWS = range(16)
 COLUMNS = range(16)
 
-# Wordline wire over the 16 columns, estimated: 48 um of Metal1 at 0.2 fF/um
-WORDLINE_WIRE_FF = 9.6
-
 
 def main():
     word = " ".join
@@ -31,11 +28,7 @@ def main():
         lines.append(f"Xcol{c} BL{c} BLB{c} {wordlines}")
         lines.append(f"+ PRE_N SAE{group} SAE{group}_N OUT{c} OUTB{c} VDDA VDD VSS doolim_column")
 
-    # Load the wordlines with their wire
-    lines += ["", "* Wordline wire, estimated"]
-    for r in ROWS:
-        lines.append(f"Cwl{r} WL{r} VSS {WORDLINE_WIRE_FF}f")
-        lines.append(f"Cwwl{r} WWL{r} VSS {WORDLINE_WIRE_FF}f")
+    # The wordline wire is part of each column, estimated there and extracted from its layout
     lines += ["", ".ends doolim_array", ""]
 
     target = pathlib.Path(__file__).with_name("doolim_array.sp")

@@ -2,7 +2,7 @@
 
 Doolim is a 256-bit (16 by 16) near-threshold SRAM hard macro for the always-on sample buffer of a wearable ECG patch. It is built in the IHP SG13G2 low-voltage MOS devices and runs from one supply of 0.45 to 0.55 V at 250 kHz over 0 to 70 C. The bitcell is a 12T cell with self-adaptive leakage cut-off, after "A 200 mV low leakage current subthreshold SRAM bitcell in a 130 nm CMOS process" (section 2). A wordline booster lifts both wordlines of a written row, and the macro finds its own boost code at power-up.
 
-This is a first cut of the whole circuit in transistors. It is simulated from schematics with estimated wire loads. No block is drawn yet.
+The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), and every bench that contains it simulates its extracted netlist. The other blocks are simulated from schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -71,7 +71,7 @@ Open items, with their reasons, are in `signoff/pending`.
 
 ## Operation
 
-A request is sampled by the calibration logic at a rising edge of CLK and driven to the core, which captures CE, WE, A and D at the next falling edge. Each access then runs by itself. A precharge pulse of four delay stages equalises the bitlines, the selected row's WWL falls and its WL rises, and a replica column of sixteen dummy cells fires the sense amplifiers when its bitline has fallen. A read latches Q from the selected column of each pair. A write drives the selected columns from the falling edge, fires the sense amplifiers of the eight half-selected columns only, so that they write their own data back, then raises WWL and lifts VBOOST by the step of the locked code. Six delay stages after the replica trips, the access ends itself (WL low, WWL high, BOOST off), and a rising edge ends it too. Between accesses the precharge is off and the bitlines float, so a stopped clock, high or low, leaves the array in standby.
+A request is sampled by the calibration logic at a rising edge of CLK and driven to the core, which captures CE, WE, A and D at the next falling edge. Each access then runs by itself, and every step ends on a replica of what it waits for. The precharge starts at the falling edge and ends when a replica bitline pair, loaded like a real one, is back at VDDA. A latch holds that state until the next rising edge, so one access has exactly one precharge. The selected row's WWL falls once the replica WL is down and its WL rises once the replica WWL is down. A replica bitline, pulled by four replica read stacks from the replica row, fires the sense amplifiers. A read opens the output latch once every fired sense amplifier has resolved, and a replica output latch ends the access. A write drives the selected columns from the start of the access, fires the sense amplifiers of the eight half-selected columns only, so that they write their own data back, then raises WWL and lifts VBOOST by the step of the locked code. A replica cell written beside the selected row ends the write. A rising edge also ends an access that is still running. Between accesses the precharge is off and the bitlines float, so a stopped clock, high or low, leaves the array in standby.
 
 After reset the logic writes a checkerboard to word 31, reads it back, then does the same with the inverse, for each code from 0 upward. It locks the lowest code with no wrong bit plus one. If no code passes, or only code 7 does, CAL_FAIL is set and code 7 is locked. User requests are ignored until READY.
 

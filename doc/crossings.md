@@ -1,0 +1,29 @@
+# Crossing runs
+
+The specification's corners pair slow devices with cold and low supply, and fast devices with hot and high supply. These runs take each block's shortest bench to the crossings that the ranges also allow. They are run outside CI from `studies/crossings.toml`, which adds three corners to the locked ones:
+
+| Corner | Devices | Supply | Temperature | Passives (res, cap) |
+|---|---|---|---|---|
+| fast_hot_045 | ff | 0.45 V | 70 C | bcs, bcs |
+| fast_cap_wcs | ff | 0.55 V | 70 C | bcs, wcs |
+| slow_cap_bcs | ss | 0.45 V | 0 C | wcs, bcs |
+
+You repeat a block's runs with, for example, `signoff sim studies/crossings.toml column --corner fast_hot_045,fast_cap_wcs,slow_cap_bcs`.
+
+## Results
+
+The runs below were made on 2026-12-25 with the commands named in each row. The column bench reads row 15 and row 14 of the extracted column with SAE at fixed times, so its swing is the split at SAE and not the swing at a replica trip.
+
+| Block and bench | Figure | fast_hot_045 | fast_cap_wcs | slow_cap_bcs | Limit |
+|---|---|---|---|---|---|
+| Column, `column` | read_errors | 0 | 0 | 0 | 0 |
+| Column, `column` | split at SAE, row 15 and row 14 (mV) | 216, 264 | 292, 341 | 166, 156 | 100 |
+| Bitcell, `snm` (100 samples, 0.45 V) | hold SNM, mean minus 3 sigma (mV) | 151.7 | 151.7 | 159.1 (least sample) | 50 |
+| Bitcell, `snm` (100 samples, 0.45 V) | read-state margin, least sample (mV) | -31.1 | -31.1 | 62.9 | none |
+| Sense amplifier, `offset` (50 samples) | offset sigma (mV) | 9.91 | 9.90 | 9.62 | 15 |
+
+At fast_cap_wcs the snm bench runs at 0.45 V like every hold_snm run, so it equals fast_hot_045: the bitcell has no passive device. The read-state margin is negative at the fast corners, as at fast_hot (finding F12, `doc/studies.md`). No block stopped working or missed a limit at these crossings.
+
+## Not run
+
+The timing, decoder, I/O and calibration blocks have no bench of their own. They are simulated only in the macro bench, which stops with NaN at every corner without cshunt (`doc/design_notes.md`, NaN without cshunt), so they were not taken to the crossings. The booster's row is added below once its bench has run there.
