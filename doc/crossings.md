@@ -18,7 +18,7 @@ The runs below were made on 2026-12-25 with the commands named in each row. The 
 |---|---|---|---|---|---|
 | Column, `column` | read_errors | 0 | 0 | 0 | 0 |
 | Column, `column` | split at SAE, row 15 and row 14 (mV) | 216, 264 | 292, 341 | 166, 156 | 100 |
-| Bitcell, `snm` (100 samples, 0.45 V) | hold SNM, mean minus 3 sigma (mV) | 151.7 | 151.7 | 159.1 (least sample) | 50 |
+| Bitcell, `snm` (100 samples, 0.45 V) | hold SNM, least sample (mV) | 153.4 | 153.4 | 159.1 | 50 as mean minus 3 sigma, worst 151.7 at fast_hot_045 |
 | Bitcell, `snm` (100 samples, 0.45 V) | read-state margin, least sample (mV) | -31.1 | -31.1 | 62.9 | none |
 | Sense amplifier, `offset` (50 samples) | offset sigma (mV) | 9.91 | 9.90 | 9.62 | 15 |
 
