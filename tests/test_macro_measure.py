@@ -16,7 +16,18 @@ from measure_synth import MACRO_NAMES, MacroBench, fall_time, garble, rise_time,
 SCRIPT = ROOT / "benches" / "macro_measure.py"
 
 
-def measure(path, vdd=0.5, arguments=None, environment=None):
+ITERATIONS = 4000
+
+
+def write_log(folder, iterations=ITERATIONS):
+    """The tail of an ngspice log as rusage prints it."""
+    (folder / "run.log").write_text(f"No. of Data Rows : 100\nTotal iterations = {iterations}\n"
+                                    "Transient iterations = 8000\n")
+
+
+def measure(path, vdd=0.5, arguments=None, environment=None, log=True):
+    if log and not (path.parent / "run.log").exists():
+        write_log(path.parent)
     env = dict(os.environ)
     env.pop("SIGNOFF_VDD", None)
     env["SIGNOFF_DIR"] = str(path.parent)
@@ -52,9 +63,41 @@ def test_clean_run(tmp_path):
     assert figures == pytest.approx({
         "bit_errors": 0, "access_us": 1.1, "locked_code": 2, "swing_mv": 200.0,
         "wl_overlap_ns": 0.0, "lowest_pass_code": 1, "expected_code": 2,
-        "reads": 3, "writes": 3, "cal_cycles": 10}, abs=1e-4)
+        "reads": 3, "writes": 3, "cal_cycles": 10,
+        "iterations_per_cycle": round(ITERATIONS / record_cycles(path), 1)}, abs=1e-4)
     assert list(figures) == ["bit_errors", "access_us", "locked_code", "swing_mv", "wl_overlap_ns",
-                             "lowest_pass_code", "expected_code", "reads", "writes", "cal_cycles"]
+                             "lowest_pass_code", "expected_code", "reads", "writes", "cal_cycles",
+                             "iterations_per_cycle"]
+
+
+# Run cost
+def record_cycles(path):
+    """Simulated time of a record in clock periods."""
+    times = [float(line.split()[0]) for line in path.read_text().splitlines()[1:] if line.strip()]
+    return (times[-1] - times[0]) / 4e-6
+
+
+def test_iterations_per_cycle(tmp_path):
+    path = three_reads(standard_macro()).save(tmp_path / "cost.txt")
+    result, figures = measure(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["iterations_per_cycle"] == pytest.approx(ITERATIONS / record_cycles(path), abs=0.1)
+
+
+def test_missing_log_fails(tmp_path):
+    path = three_reads(standard_macro()).save(tmp_path / "nolog.txt")
+    result, figures = measure(path, log=False)
+    assert result.returncode != 0
+    assert "run.log" in reason(result)
+    assert "iterations_per_cycle" not in figures
+
+
+def test_log_without_iterations_fails(tmp_path):
+    path = three_reads(standard_macro()).save(tmp_path / "garbled.txt")
+    (tmp_path / "run.log").write_text("Transient iterations = 8000\n")
+    result, figures = measure(path)
+    assert result.returncode != 0
+    assert "Total iterations" in reason(result)
 
 
 def test_default_file_and_supply_from_environment(tmp_path):
