@@ -19,8 +19,8 @@ C {lab_pin.sym} -20 -140 0 0 {name=l1 lab=GATE_N}
 C {lab_pin.sym} 20 -170 0 0 {name=l2 lab=VBOOST}
 C {lab_pin.sym} 20 -140 0 0 {name=l3 lab=VBOOST}
 C {lab_pin.sym} 20 -110 0 0 {name=l4 lab=GATE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 10 0 0 {name=MNG l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {min W: leaks from the kicked rail; L=0.25 still drops GATE in 15 ns at slow_cold} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 10 0 0 {name=MNG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min L: the only NMOS off under the kicked rail, 240 pA at code 7, fast_hot} 60 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 10 0 0 {name=l5 lab=GATE_N}
 C {lab_pin.sym} 20 -20 0 0 {name=l6 lab=GATE}
 C {lab_pin.sym} 20 10 0 0 {name=l7 lab=VSS}

@@ -1,6 +1,6 @@
 * Doolim wordline booster
 
-.subckt doolim_booster BOOST CODE0 CODE1 CODE2 VBOOST VDD VSS
+.subckt doolim_booster BOOST GUARD CODE0 CODE1 CODE2 VBOOST VDD VSS
 
 * Keep the switch closed at code 0, so the rail stays on VDD when no boost is asked for.
 Xnone01 CODE0 CODE1 NONE01 VDD VSS doolim_nor2
@@ -32,5 +32,8 @@ Xunit2a KICK CODE2 VBOOST VDD VSS doolim_boost_unit
 Xunit2b KICK CODE2 VBOOST VDD VSS doolim_boost_unit
 Xunit2c KICK CODE2 VBOOST VDD VSS doolim_boost_unit
 Xunit2d KICK CODE2 VBOOST VDD VSS doolim_boost_unit
+
+* Guard unit, kicked on every write once calibration has ended
+Xguard KICK GUARD VBOOST VDD VSS doolim_boost_unit
 
 .ends doolim_booster
