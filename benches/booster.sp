@@ -7,6 +7,7 @@
 .include ../build/doolim_nor2.spice
 .include ../build/doolim_drv.spice
 .include ../build/doolim_rowdrv.spice
+.include ../build/doolim_rowrail.spice
 .include ../build/doolim_boost_switch.spice
 .include ../build/doolim_boost_unit.spice
 .include ../netlist/doolim_decoder.sp
@@ -71,6 +72,11 @@ Xdec a1 a2 a3 a4 acc wlen wrph_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vrail vdec 0 doolim_decoder
+
+* Replica row of doolim_timing, always selected and on the rail itself
+Xreplica vdec acc wlen wrph_n rwl rwwl vrail 0 doolim_rowdrv
+Crwl rwl 0 15f
+Crwwl rwwl 0 18f
 
 * Load the selected row with its 16 cells, each on its own bitline pair with the column's wire.
 * The idle rows stay static, so they carry only their wordline wire. With the whole array on

@@ -2,7 +2,7 @@
 
 BOOSTER_CORNERS := typical slow_cold fast_hot sf_cold fs_hot
 BOOSTER_LEAVES := $(addprefix build/,doolim_inv.spice doolim_nand2.spice doolim_nor2.spice \
-  doolim_rowdrv.spice doolim_boost_switch.spice doolim_boost_unit.spice)
+  doolim_rowdrv.spice doolim_rowrail.spice doolim_boost_switch.spice doolim_boost_unit.spice)
 BOOSTER_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
 # process, cap corner, temperature and supply of each corner

@@ -62,7 +62,9 @@ Xdec AR1 AR2 AR3 AR4 ACCW WLEN WRPH_N
 + VBOOST VDD VSS doolim_decoder
 
 * Wordline booster
-Xbst BOOST CODE0C CODE1C CODE2C VBOOST VDD VSS doolim_booster
+* GUARD is held low until the calibration logic has an output for it, so the guard unit
+* stays off and the search and the locked code work as before.
+Xbst BOOST VSS CODE0C CODE1C CODE2C VBOOST VDD VSS doolim_booster
 
 * Array
 Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

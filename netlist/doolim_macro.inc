@@ -11,6 +11,7 @@
 .include ../build/doolim_sa.spice
 .include ../build/doolim_io.spice
 .include ../build/doolim_rowdrv.spice
+.include ../build/doolim_rowrail.spice
 .include ../build/doolim_inv.spice
 .include ../build/doolim_nand2.spice
 .include ../build/doolim_nand3.spice
