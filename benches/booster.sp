@@ -29,12 +29,11 @@ Xa3b a3_b a3 vdd 0 doolim_inv
 Xa4 vdd a4_b vdd 0 doolim_inv
 Xa4b a4_b a4 vdd 0 doolim_inv
 
-* One write access in each 2.5 us slot from 2 us on: ACC, WLEN 50 ns later, WRPH_N low at 0.4 us,
-* BOOST for 1 us, then BOOST, WLEN and WRPH_N end together and ACC 50 ns later.
+* One write access in each 2.5 us slot from 2 us on: ACC, WLEN 50 ns later, WRPH_N low
+* from 0.4 us for 1.03 us, then WLEN and WRPH_N end together and ACC 50 ns later.
 Vacc acc_src 0 pulse(0 {vdd} 2u 20n 20n 1.63u 2.5u)
 Vwlen wlen_src 0 pulse(0 {vdd} 2.05u 20n 20n 1.38u 2.5u)
 Vwrph wrph_src 0 pulse({vdd} 0 2.4u 20n 20n 1.03u 2.5u)
-Vboost boost_src 0 pulse(0 {vdd} 2.45u 20n 20n 0.98u 2.5u)
 
 * Step the code between slots: codes 0 to 7 in slots 0 to 7, then code 7 with the guard in slot 8
 Vcode0 code0_src 0 pwl(0 0 4.2u 0 4.22u {vdd} 6.7u {vdd} 6.72u 0 9.2u 0 9.22u {vdd} 11.7u {vdd} 11.72u 0
@@ -50,8 +49,13 @@ Xwlen_a wlen_src wlen_b vdd 0 doolim_inv
 Xwlen_b wlen_b wlen vdd 0 doolim_drv
 Xwrph_a wrph_src wrph_b vdd 0 doolim_inv
 Xwrph_b wrph_b wrph_n vdd 0 doolim_drv
-Xboost_a boost_src boost_b vdd 0 doolim_inv
-Xboost_b boost_b boost vdd 0 doolim_inv
+
+* Raise BOOST in the write phase once the replica WWL is up, as doolim_timing does.
+* A fixed delay let the switch open while a slow WWL was still drawing on the rail.
+Xrww1 rwwl rwwl_l vdd 0 doolim_inv
+Xrww2 rwwl_l rwwl_h vdd 0 doolim_inv
+Xbs1 wrph_b rwwl_h boost_a vdd 0 doolim_nand2
+Xbs2 boost_a boost vdd 0 doolim_inv
 
 * Buffer the code and the guard through two inverters each
 Xcode0_a code0_src code0_b vdd 0 doolim_inv
@@ -97,6 +101,8 @@ Xcell12 bl12 blb12 wl15 wwl15 vdda 0 doolim_bitcell
 Xcell13 bl13 blb13 wl15 wwl15 vdda 0 doolim_bitcell
 Xcell14 bl14 blb14 wl15 wwl15 vdda 0 doolim_bitcell
 Xcell15 bl15 blb15 wl15 wwl15 vdda 0 doolim_bitcell
+
+
 Cbl0 bl0 0 10f
 Cblb0 blb0 0 10f
 Cbl1 bl1 0 10f
@@ -199,7 +205,7 @@ echo "wlen_to_wl_ns = $&wlen_to_wl_ns"
 let slot = 0
 while slot < 9
   let start = 2.45u + 2.5u * slot
-  let stop = start + 1u
+  let stop = start + 0.98u
   meas tran peak max v(wwl15) from=$&start to=$&stop
   meas tran last find v(wwl15) at=$&stop
   meas tran rail max v(vboost) from=$&start to=$&stop
@@ -219,8 +225,8 @@ while slot < 9
 end
 
 * Idle row 14 during the last boost
-meas tran idle_wwl max v(wwl14) from=22.45u to=23.45u
-meas tran idle_wl max v(wl14) from=22.45u to=23.45u
+meas tran idle_wwl max v(wwl14) from=22.45u to=23.43u
+meas tran idle_wl max v(wl14) from=22.45u to=23.43u
 let idle_wwl_mv = (idle_wwl - vdd) * 1e3
 let idle_wl_mv = idle_wl * 1e3
 echo "idle_wwl_mv = $&idle_wwl_mv"

@@ -94,7 +94,7 @@ C {lab_pin.sym} 2620 -230 0 0 {name=l50 lab=VBOOST}
 C {lab_pin.sym} 2620 -200 0 0 {name=l51 lab=VBOOST}
 C {lab_pin.sym} 2620 -170 0 0 {name=l52 lab=WWL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MNW1 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of 3 pulls 20 fF of WWL in 30 ns at slow_cold} 2260 -30 0 0 0.2 0.2 {}
+T {stack of 4 pulls WWL down in the read phase} 2260 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 0 0 0 {name=l53 lab=SEL}
 C {lab_pin.sym} 2220 -30 0 0 {name=l54 lab=WWL}
 C {lab_pin.sym} 2220 0 0 0 {name=l55 lab=VSS}
@@ -108,4 +108,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=MNW3 l=0.25u w=0.6u ng=1 m=1 m
 C {lab_pin.sym} 2180 300 0 0 {name=l61 lab=WRPH_N}
 C {lab_pin.sym} 2220 270 0 0 {name=l62 lab=NW2}
 C {lab_pin.sym} 2220 300 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 2220 330 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 2220 330 0 0 {name=l64 lab=NW3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 450 0 0 {name=MNW4 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two WRPH_N devices: the stack is the one off path from the boosted WWL} 2260 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2180 450 0 0 {name=l65 lab=WRPH_N}
+C {lab_pin.sym} 2220 420 0 0 {name=l66 lab=NW3}
+C {lab_pin.sym} 2220 450 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 2220 480 0 0 {name=l68 lab=VSS}

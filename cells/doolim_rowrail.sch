@@ -19,13 +19,13 @@ C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=WL}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=VBOOST}
 C {lab_pin.sym} 20 -200 0 0 {name=l3 lab=VBOOST}
 C {lab_pin.sym} 20 -170 0 0 {name=l4 lab=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNX1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNX1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked min L: the only path from the kicked rail to VSS in an idle row} 60 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=WL}
 C {lab_pin.sym} 20 -30 0 0 {name=l6 lab=X}
 C {lab_pin.sym} 20 0 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 30 0 0 {name=l8 lab=NX}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNX2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNX2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l9 lab=WL}
 C {lab_pin.sym} 20 120 0 0 {name=l10 lab=NX}
 C {lab_pin.sym} 20 150 0 0 {name=l11 lab=VSS}
