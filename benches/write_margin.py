@@ -177,6 +177,13 @@ def parse(text):
     return results
 
 
+def hardest(results):
+    """The direction that needs more boost: (boost, censored)."""
+    if set(results) != {0, 1}:
+        raise MeasureError("a sample needs a result for each direction")
+    return max(results[1], results[0], key=lambda result: result[0])
+
+
 def lowest_code(boost, steps):
     """Smallest code whose step reaches the boost, or None past code 7."""
     for code, step in enumerate(steps):
@@ -265,10 +272,10 @@ def main(arguments):
                     progress(f"write_margin: {corner} seed {seed} done")
         rows = []
         for seed in seeds:
-            (up, up_censored), (down, down_censored) = results[seed][1], results[seed][0]
-            needed, censored = (up, up_censored) if up >= down else (down, down_censored)
-            rows.append({"seed": seed, "needed_up_mv": round(up, 2), "needed_down_mv": round(down, 2),
-                         "needed_mv": round(needed, 2), "censored": censored, "lowest_code": lowest_code(needed, steps)})
+            needed, censored = hardest(results[seed])
+            rows.append({"seed": seed, "needed_up_mv": round(results[seed][1][0], 2),
+                         "needed_down_mv": round(results[seed][0][0], 2), "needed_mv": round(needed, 2),
+                         "censored": censored, "lowest_code": lowest_code(needed, steps)})
         with open(out / f"{corner}.csv", "w", newline="") as handle:
             writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
             writer.writeheader()

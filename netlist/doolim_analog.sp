@@ -61,10 +61,17 @@ Xdec AR1 AR2 AR3 AR4 ACCW WLEN WRPH_N
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + VBOOST VDD VSS doolim_decoder
 
+* Boost guard, on for every word but 31
+* The search writes only word 31, so it finds its code without the guard, and the cells of
+* word 31 have passed one code below the locked one. Every other cell gets the guard unit
+* on top of the locked code, for the cell-to-cell spread of the boost that a write needs.
+Xgd1 AR0 AR1 AR2 GDA VDD VSS doolim_nand3
+Xgd2 AR3 AR4 GDB VDD VSS doolim_nand2
+Xgd3 GDA GDB GUARD_N VDD VSS doolim_nor2
+Xgd4 GUARD_N GUARD VDD VSS doolim_inv
+
 * Wordline booster
-* GUARD is held low until the calibration logic has an output for it, so the guard unit
-* stays off and the search and the locked code work as before.
-Xbst BOOST VSS CODE0C CODE1C CODE2C VBOOST VDD VSS doolim_booster
+Xbst BOOST GUARD CODE0C CODE1C CODE2C VBOOST VDD VSS doolim_booster
 
 * Array
 Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
