@@ -26,10 +26,14 @@ CORNERS = {
     "sf_cold": ("sf", "cap_typ", 0, 0.45),
 }
 
-# Search range of the boost (mV above VDD), its bisection steps, and the write phase
+# Search range of the boost (mV above VDD), its bisection steps, and the access timing (ns).
+# The write phase starts 0.4 us after WL, short of the 0.6 us that the sense of the
+# half-selected columns takes at slow_cold, and lasts the 0.3 us of the write budget.
 LOWEST_MV = -60
 HIGHEST_MV = 300
 STEPS = 7
+WL_NS = 100
+WRITE_NS = 500
 WRITE_PHASE_NS = 300
 
 
@@ -42,7 +46,7 @@ def deck(corner, seed):
         raise MeasureError("PDK_ROOT is not set")
     section = "" if seed == 0 else "_mismatch"
     includes = "\n".join(f".include {ROOT}/build/{leaf}.spice" for leaf in LEAVES)
-    end = 270 + WRITE_PHASE_NS
+    end = WRITE_NS + 20 + WRITE_PHASE_NS
     stop = end + 150
     high, low = 0.8 * vdd, 0.2 * vdd
     return f"""* Doolim write margin, {corner}, seed {seed}
@@ -56,10 +60,10 @@ def deck(corner, seed):
 Vdd vdd 0 {{vdd}}
 Vdda vdda 0 {{vdd}}
 
-* Access: write drivers and ACC from 50 ns, WLEN from 100 ns, write phase from 250 ns
+* Access: write drivers and ACC from 50 ns, then WLEN, then the write phase
 Vacc acc_src 0 pwl(0 0 50n 0 70n {{vdd}} {end + 50}n {{vdd}} {end + 70}n 0)
-Vwlen wlen_src 0 pwl(0 0 100n 0 120n {{vdd}} {end}n {{vdd}} {end + 20}n 0)
-Vwrph wrph_src 0 pwl(0 {{vdd}} 250n {{vdd}} 270n 0 {end}n 0 {end + 20}n {{vdd}})
+Vwlen wlen_src 0 pwl(0 0 {WL_NS}n 0 {WL_NS + 20}n {{vdd}} {end}n {{vdd}} {end + 20}n 0)
+Vwrph wrph_src 0 pwl(0 {{vdd}} {WRITE_NS}n {{vdd}} {WRITE_NS + 20}n 0 {end}n 0 {end + 20}n {{vdd}})
 Vwden wden_src 0 pwl(0 0 50n 0 70n {{vdd}} {end + 50}n {{vdd}} {end + 70}n 0)
 Vdata data_src 0 {{data * vdd}}
 Xacc_a acc_src acc_b vdd 0 doolim_inv
@@ -74,7 +78,7 @@ Xdata_a data_src data_b vdd 0 doolim_inv
 Xdata_b data_b d vdd 0 doolim_inv
 
 * Boosted rail from 30 ns into the write phase until its end
-Vrail rail_src 0 pwl(0 {{vdd}} 280n {{vdd}} 300n {{vdd + boost_mv * 1m}} {end}n {{vdd + boost_mv * 1m}} {end + 20}n {{vdd}})
+Vrail rail_src 0 pwl(0 {{vdd}} {WRITE_NS + 30}n {{vdd}} {WRITE_NS + 50}n {{vdd + boost_mv * 1m}} {end}n {{vdd + boost_mv * 1m}} {end + 20}n {{vdd}})
 Rrail rail_src vboost 1k
 
 * Row 15: its rail switch, its driver and the sampled cell
@@ -126,7 +130,8 @@ foreach data 1 0
         let written = 1
       end
     end
-    echo "trial data=$data boost_mv=$&probe written=$&written"
+    let row_mv = (vecmax(v(vrow)) - {vdd}) * 1000
+    echo "trial data=$data boost_mv=$&probe written=$&written row_mv=$&row_mv"
     if step >= 0
       if written = 1
         let high = probe
@@ -144,7 +149,7 @@ quit
 """
 
 
-TRIAL = re.compile(r"(?m)^trial data=([01]) boost_mv=(\S+) written=(\S+)\s*$")
+TRIAL = re.compile(r"(?m)^trial data=([01]) boost_mv=(\S+) written=(\S+)(?: row_mv=\S+)?\s*$")
 NEEDED = re.compile(r"(?m)^needed data=([01]) boost_mv=(\S+)\s*$")
 
 
