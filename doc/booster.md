@@ -1,19 +1,24 @@
-# Wordline booster
+# Wordline booster and row drivers
 
-The booster lifts VBOOST, the supply rail of the 16 row drivers, above VDD during the write phase. Both wordlines of the written row then drive the series access NMOS of its cells harder. In standby a PMOS switch ties VBOOST to VDD. When BOOST rises, the switch opens and the bottom plates of a binary-weighted MIM bank are kicked from VSS to VDD. The top plates sit on VBOOST, which rises by the bank's share of the rail capacitance. The 3-bit code that the calibration logic finds at power-up selects 0 to 7 bank units.
+The booster lifts VBOOST above VDD during the write phase, so both wordlines of the written row drive the series access devices of its cells harder. Only the selected row sees the boost. Each row drives WL and WWL from its own rail VROW, and a row-rail switch (doolim_rowrail) moves VROW from VDD to VBOOST once that row's WL is up. The fifteen idle rows stay on VDD and load VBOOST only with the gates and off currents of their switches.
+
+In standby a PMOS switch ties VBOOST to VDD. When BOOST rises, the switch opens and the bottom plates of a binary-weighted bank of cap_cmim units are kicked from VSS to VDD. The 3-bit code that the calibration logic finds at power-up selects 0 to 7 units. One more unit, the guard, is kicked on every write that is not to word 31, the calibration word.
 
 ## Ports
 
-`.subckt doolim_booster BOOST CODE0 CODE1 CODE2 VBOOST VDD VSS`
+`.subckt doolim_booster BOOST GUARD CODE0 CODE1 CODE2 VBOOST VDD VSS`
 
 | Port | Direction | Function |
 |---|---|---|
-| BOOST | in | boost request, 0 to VDD, high for the write phase (0.3 to 1 us) |
+| BOOST | in | boost request, 0 to VDD, high for the write phase |
+| GUARD | in | kicks the guard unit with the bank |
 | CODE0, CODE1, CODE2 | in | number of units kicked, CODE0 is the least significant bit |
-| VBOOST | inout | row-driver rail |
+| VBOOST | inout | boosted rail, taken by the selected row's rail switch |
 | VDD, VSS | supply | core supply and ground |
 
-CODE must be stable while BOOST is high.
+CODE and GUARD must be stable while BOOST is high. In the macro GUARD comes from the registered address (netlist/doolim_analog.sp), so it is settled from the falling edge on.
+
+`.subckt doolim_rowrail WL VROW VBOOST VDD VSS` and `.subckt doolim_rowdrv SEL ACC WLEN WRPH_N WL WWL VBOOST VSS`, where the row driver's VBOOST pin is the row's VROW.
 
 ## Files
 
@@ -21,54 +26,79 @@ CODE must be stable while BOOST is high.
 |---|---|
 | cells/doolim_boost_switch.sch | rail switch MPS and its gate driver, which is supplied from VBOOST |
 | cells/doolim_boost_unit.sch | one bank unit with its enable NAND, its plate driver and one cap_cmim |
-| netlist/doolim_booster.sp | `doolim_booster`, built from the sequencing gates and seven units |
-| benches/booster.sp | testbench |
-| mk/booster.mk | `make booster` |
+| cells/doolim_rowrail.sch | row-rail switch with its level shifter |
+| cells/doolim_rowdrv.sch | WL and WWL drivers of one row, on VROW |
+| netlist/doolim_booster.sp | `doolim_booster`, the sequencing gates, seven code units and the guard unit |
+| netlist/doolim_decoder.sp | predecoders, and a rail switch and a driver for each of the 16 rows |
+| benches/booster.sp | booster testbench |
+| benches/write_margin.py | write_margin study |
+| mk/booster.mk | `make booster` and `make write_margin` |
 
-The seven units are separate instances (one for CODE0, two for CODE1, four for CODE2), so every capacitor has its own mismatch draw. The capacitor instance overrides the kit symbol's format to leave out `m`.
+Every unit is a separate instance, so every capacitor has its own mismatch draw. The capacitor instance overrides the kit symbol's format to leave out `m`.
 
 ## Operation
 
-When BOOST rises, GATE_N falls and the driver on VBOOST pulls the switch gate (GATE) up to the rail. As soon as GATE passes the threshold of a VDD inverter, KICK rises and every enabled unit drives its plate to VDD. Because the gate driver is supplied from VBOOST, GATE follows the rail up and the switch stays off for the whole pulse.
+When BOOST rises, GATE_N falls and the driver on VBOOST pulls the switch gate (GATE) up to the rail. As soon as GATE passes the threshold of a VDD inverter, KICK rises and every enabled unit drives its plate to VDD. Because the gate driver is supplied from VBOOST, GATE follows the rail up and the switch stays off for the whole pulse. When BOOST falls, KICK falls first and the plates return to VSS, which brings VBOOST back to about VDD. Four inverter delays later GATE falls and the switch restores what the rail lost to leakage. At code 0 with GUARD low the switch is not opened at all, and the rows see exactly their standby supply.
 
-When BOOST falls, KICK falls first and the plates return to VSS, which brings VBOOST back to about VDD. Four inverter delays later GATE falls and the switch restores what the rail lost to leakage during the pulse.
+In doolim_timing BOOST rises in the write phase once the replica row's WWL is up. The replica row sits on VBOOST itself.
 
-At code 0 the switch is not opened at all. VBOOST then stays tied to VDD and the rows see exactly their standby supply.
+### Row rail
 
-Every nonzero code loses about 2 mV before the kick, because the switch gate is charged from the rail while the switch is turning off. At slow_cold code 1 gives 22.6 mV while each further unit adds about 24 mV. The calibration logic chooses the code by a functional test, so this offset needs no correction.
+A rising WL pulls X low through a stack of three NMOS (L = 0.18 um). X turns on MRB from VBOOST to VROW, and Y, shifted up to VBOOST, turns off MRD from VDD. While WL is low, X sits at VBOOST through MPX, so MRB and MPY of an idle row are off with their gates at the rail. The hand-over must be done before BOOST rises. A kick that finds X still high turns MPX on, because WL is then below the rail by the boost, so X is pulled back up and the row stays on VDD for the whole write. At slow_cold X falls 31 ns and Y rises 75 ns after WL on nominal devices (a transient of the switch alone with 60 fF on VROW). The access budget leaves at least the 0.5 us of bitline swing between WL and the write phase at slow_cold.
 
-## Sizing
+### Row driver
 
-The bank is sized on the whole rail in the write state. That load is 16 row drivers, the 16 WWLs and the selected WL at 23 fF each, and 20 fF of estimated wire. For a 150 mV step at 0.45 V the bank must be half of the rest of the rail. A unit is 5.4 x 5.4 um of cap_cmim (about 45 fF at cap_typ), so the bank is 312 fF. The sf_cold run gives 155.9 mV at code 7, which puts the rest of the rail at about 580 fF.
+Every PMOS of the row driver has its source on VROW. Those whose gates swing only to VDD (SEL, WLEN and ACC) hang from VROW through MPK1 and MPK2. These are gated by WR, the complement of WRPH_N made on VROW, so they are off with their gates at the rail through the whole write phase. WRPH_N is low in that phase and turns MPW, which raises WWL, fully on. The WWL pull-down is a stack of four (SEL, ACC and two WRPH_N devices), so that the boosted WWL has two off devices in series to VSS.
+
+### Devices
 
 | Device | W / L (um) | Reason |
 |---|---|---|
 | MPS, rail switch | 2 / 0.5 | L = 0.5 has the drive of L = 0.25 at slow_cold and 40% of its leakage at fast_hot. W sets the recovery time. |
-| MPG, gate driver | 0.9 / 0.25 | GATE rises in 20 ns at slow_cold |
-| MNG, gate driver | 0.15 / 0.25 | the only NMOS that leaks from the boosted rail, so it is kept narrow |
-| MPA, MPB, enable NAND | 0.9 / 0.25 | plate PMOS on within 20 ns at slow_cold |
-| MNA, MNB, enable NAND | 0.3 / 0.25 | twice the width for the stack |
+| MPG, switch gate driver | 0.9 / 0.25 | GATE rises in 20 ns at slow_cold |
+| MNG, switch gate driver | 0.3 / 0.13 | off under the kicked rail |
+| MPA, MPB, unit enable NAND | 0.9 / 0.25 | plate PMOS on within 20 ns at slow_cold |
+| MNA, MNB, unit enable NAND | 0.3 / 0.25 | twice the width for the stack |
 | MPP, plate driver | 2 / 0.25 | plate up in 50 ns at slow_cold |
 | MNP, plate driver | 0.6 / 0.25 | plate down before the switch closes |
-| C1, unit cap | 5.4 x 5.4 | 45 fF a unit |
+| C1, unit cap | 5.4 x 5.4 | 45 fF a unit at cap_typ |
+| MNX1 to MNX3, row rail | 0.3 / 0.18 | X down in 31 ns at slow_cold, 0.26 nA from a 0.87 V rail in an idle row at fast_hot |
+| MPX, row rail | 0.15 / 0.25 | holds X at the rail in idle rows |
+| MRB, row rail | 0.5 / 0.5 | passes the boost to VROW, small gate on X |
+| MRD, row rail | 2 / 0.5 | feeds the WL rise from VDD until MRB takes VROW |
+| MPY, MNY, row rail | 0.3 / 1, 0.3 / 0.13 | Y, off on the kicked rail in every idle row |
+| MNW1 to MNW4, WWL pull-down | 0.6 / 0.25 | two WRPH_N devices in series under the boosted WWL |
+| MPL, WL pull-up | 2 / 0.5 | L = 0.5 leaks least for its drive |
+
+The bank was sized when all sixteen rows sat on VBOOST. With one row on the rail a unit gives about 40 mV at 0.45 V, so code 7 gives 250 to 270 mV against the 150 mV that the plan asks for at 0.45 V. The bank is kept at that size, because the step of one code must exceed three sigma of the cell-to-cell spread (see below), and the spare range covers a later move toward low supply and cold.
+
+## Boost guard
+
+Calibration locks the lowest code at which word 31 is written and read back, plus one. That code is proven on the eight cells of word 31 only, and the boost a write needs spreads from cell to cell. The guard unit adds one unit of boost to every write outside word 31. The search writes only word 31, so it finds its code without the guard, and the cells of word 31 have already passed one code below the locked one. The rule is four gates on the registered address in netlist/doolim_analog.sp (GUARD is low for A = 31). It sits in the analog level because that level already has the registered address, and because the port list of doolim_analog, which the testbenches instantiate, carries no READY.
+
+The guard is sized from the write_margin study below.
 
 ## Testbench
 
-benches/booster.sp loads the rail with 16 doolim_rowdrv instances and 23 fF on every WL and WWL. Row 0 is selected in the write phase (SEL, ACC and WLEN high, WRPH_N low) and rows 1 to 15 are unselected. The rail carries another 20 fF of wire. BOOST and the code come from pulse sources with 20 ns edges through two doolim_inv each. Codes 0 to 7 get one 2 us slot each, in order, with one 1 us BOOST pulse per slot.
+benches/booster.sp drives the booster, the full decoder with its 16 row rails and row drivers, and a replica row on VBOOST as in doolim_timing. Row 15 is selected. It carries 16 bitcells, each on its own bitline pair with 10 fF of wire, and every WL and WWL carries 9.6 fF of wire. ACC, WLEN and WRPH_N come from pulse sources with 20 ns edges through an inverter and a doolim_drv each. BOOST is raised in the write phase once the replica WWL is up, through the same NAND and inverter as in doolim_timing. Codes 0 to 7 get one 2.5 us slot each, and a ninth slot has code 7 with GUARD high.
 
 | Figure | Definition |
 |---|---|
-| step_mv_codeN | peak of VBOOST during the pulse, minus VDD |
-| droop_mv_codeN | that peak minus VBOOST at the end of the pulse |
-| recover_us | time from BOOST falling through VDD/2 after code 7 until VBOOST is last within 5 mV of VDD |
-
-The peak comes 20 ns (fast_hot) to 190 ns (slow_cold) after the BOOST source rises, so the droop covers 0.81 to 0.98 us of the pulse.
+| step_mv_codeN | peak of the selected WWL during the write phase, minus VDD |
+| droop_mv_codeN | that peak minus the WWL 0.98 us into the phase |
+| rail_mv_codeN | peak of VBOOST during the phase, minus VDD |
+| step_mv_code7_guard, droop_mv_code7_guard | the same with GUARD high |
+| idle_wwl_mv, idle_wl_mv | peak of idle row 14's WWL above VDD and of its WL, during the guard slot |
+| recover_us | from BOOST falling after the last slot until VBOOST is last within 5 mV of VDD |
+| standby_decoder_na, standby_booster_na | standby current of the decoder with its rows, and of the booster, before the first access |
 
 To run the bench at every corner, type
 
     make booster
 
-This writes a small deck for each corner, build/booster/CORNER.sp, with the kit sections, the temperature and `vdd`, and then an include of the bench. The corners run one after another and each writes build/booster/CORNER.log. The target stops if ngspice fails or a measure fails. The bench itself has no `.lib`, no `.temp` and no value for `vdd`.
+Each corner writes build/booster/CORNER.sp, with the kit sections, the temperature and `vdd`, and an include of the bench, and then build/booster/CORNER.log. The target stops if ngspice fails or a measure fails. At slow_cold the operating point fails in gmin and source stepping and comes from ngspice's transient op instead, even with only the input buffers left in the deck. The target lets that warning through, because nothing in the bench depends on the initial state of the cells.
+
+The same deck is the `booster` bench of signoff/doolim.toml, with two project rows: droop_mv_code7 at most 20 mV at every corner (booster_droop), and step_mv_code7 at least 150 mV at the corners at 0.45 V (booster_step_code7).
 
 | Corner | MOS | Cap | Temperature (C) | VDD (V) |
 |---|---|---|---|---|
@@ -80,55 +110,4 @@ This writes a small deck for each corner, build/booster/CORNER.sp, with the kit 
 
 ## Results
 
-Every figure below comes from `make booster` and is read from build/booster/CORNER.log for the corner in its column. The runs are on the schematic netlists, without layout parasitics or mismatch samples.
-
-Step (mV):
-
-| Code | typical | slow_cold | fast_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| 0 | 0.0 | 0.0 | -0.2 | 0.0 | -0.2 |
-| 1 | 22.2 | 22.6 | 21.6 | 20.3 | 20.1 |
-| 2 | 47.4 | 47.1 | 47.8 | 43.0 | 42.9 |
-| 3 | 72.5 | 71.6 | 73.8 | 65.7 | 65.7 |
-| 4 | 97.5 | 95.9 | 99.4 | 88.3 | 88.5 |
-| 5 | 122.6 | 120.1 | 124.9 | 110.9 | 111.2 |
-| 6 | 147.6 | 144.3 | 150.4 | 133.4 | 133.9 |
-| 7 | 172.6 | 168.5 | 175.7 | 155.9 | 156.6 |
-
-Droop (mV):
-
-| Code | typical | slow_cold | fast_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| 1 | 0.6 | 0.0 | 21.0 | 0.3 | 7.0 |
-| 2 | 0.7 | 0.0 | 22.5 | 0.3 | 7.1 |
-| 3 | 0.6 | 0.0 | 24.1 | 0.4 | 7.2 |
-| 4 | 0.7 | 0.0 | 26.1 | 0.5 | 7.4 |
-| 5 | 0.8 | 0.1 | 29.1 | 0.6 | 7.7 |
-| 6 | 1.2 | 0.1 | 34.0 | 0.7 | 8.2 |
-| 7 | 1.8 | 0.2 | 41.5 | 1.0 | 9.0 |
-
-Recovery (us):
-
-| typical | slow_cold | fast_hot | sf_cold | fs_hot |
-|---|---|---|---|---|
-| 0.017 | 0.085 | 0.027 | 0.030 | 0.046 |
-
-At code 0 the step is a fraction of a millivolt below zero at the hot corners. That is the drop across the closed switch from the rows' standby leakage.
-
-## Targets
-
-| Target | Result |
-|---|---|
-| step at code 7 of at least 150 mV at 0.45 V (slow_cold, sf_cold) | met, 168.5 mV at slow_cold and 155.9 mV at sf_cold |
-| step of one code about 21 mV at 0.45 V | code 1 gives 22.6 mV (slow_cold), 20.3 mV (sf_cold) and 20.1 mV (fs_hot) |
-| droop under 20 mV over 1 us of boost | met at typical, slow_cold, sf_cold and fs_hot, missed at fast_hot for every nonzero code |
-| VBOOST within 5 mV of VDD within 0.3 us of BOOST falling (slow_cold) | met, 0.085 us |
-
-## Droop at fast_hot
-
-The droop target is missed at fast_hot, with 21.0 mV at code 1 and 41.5 mV at code 7. It stays on the pending list.
-
-The first cut of doolim_rowdrv had the gate of its final WL PMOS on WLB, driven by a NAND on VDD, with the source on VBOOST. A boost turned that PMOS on by the boost voltage in all fifteen unselected rows, and fast_hot lost 85.8 mV at code 7. The WLB NAND now has its PMOS on VBOOST, so the gate follows the rail, and the droop at code 7 fell to 41.5 mV.
-
-What is left is spread over the rows. The droop is nearly the same at every code, so it is the off current of the sixteen drivers on the rail rather than the boost itself, about 15 nA at 0.55 V, ff and 70 C. Keeping it under 20 mV needs the off devices between VBOOST and the wordlines made longer or stacked, which is work on the row driver still to be done.
+RESULTS_PLACEHOLDER

@@ -6,7 +6,25 @@ Each note below is a design failure met while building the macro, with its cause
 
 The first booster run loaded with all sixteen row drivers lost 85.8 mV of a 183 mV step at fast_hot, code 7 (`make booster`). The final WL PMOS of each unselected row had its gate on WLB, which a NAND on VDD held at VDD, and its source on VBOOST. A boost therefore turned that PMOS on by the boost voltage in fifteen rows at once.
 
-The WLB NAND of doolim_rowdrv now has its PMOS on VBOOST, so the gate follows the rail. The same run at code 7 now gives 41.5 mV of droop at fast_hot, still over the 20 mV target, and the rest is listed (`doc/booster.md`).
+The WLB NAND of doolim_rowdrv then got its PMOS on VBOOST, so the gate followed the rail, and the same run at code 7 gave 41.5 mV of droop at fast_hot. The rest came from the sixteen rows' off current on the rail and from the selected row, whose WL gate PMOS had their gates at VDD under the boost. The next note has the fix.
+
+## Every row on the boosted rail
+
+With all sixteen row drivers on VBOOST, a boost lifted sixteen WWLs, and the selected row's PMOS gated by SEL and WLEN sat with their gates at VDD and their sources at VBOOST. Each row now has its own rail VROW and a row-rail switch (doolim_rowrail) that moves it from VDD to VBOOST only once its WL is up. In the row driver every PMOS gated from VDD hangs from VROW through a PMOS that a level-shifted WRPH_N turns off for the write phase.
+
+The first run of that version still gave 20.3 mV of droop at code 7, fast_hot (`make booster`). At a rail of 0.87 V and fast_hot, an operating point of the pieces gave 1.5 nA through the WWL pull-down of the selected row and another 1.5 nA through that of the replica row in doolim_timing, each with a single off NMOS of L = 0.25 um, and 0.26 nA in each idle row's level shifter. A second WRPH_N device in the WWL pull-down brought each row driver to 1.3 nA, and the droop at code 7 fell to 14.5 mV.
+
+## Row rail left on VDD at slow_cold
+
+In the first write_margin run at slow_cold two samples of 54 (seeds 27 and 36) were not written even with 300 mV of boost, in either direction. The rail of their row never left VDD. Its level shifter pulled X down through two stacked NMOS of L = 0.13 um, which took 119 ns on nominal devices at slow_cold and far longer with mismatch, and the study raised the rail about 150 ns after WL. A boost that arrives while X is still high turns MPX on, because WL is then below the rail, and X goes back up.
+
+The X pull-down is now a stack of three NMOS of L = 0.18 um (31 ns on nominal devices), MRB is 0.5 by 0.5 um instead of 1 by 1 um, and MRD is half as wide, so Y rises 75 ns after WL instead of 294 ns. The idle rows' leakage from a 0.87 V rail at fast_hot rose from 0.21 to 0.26 nA a row, and the droop at code 7, fast_hot, from 14.5 to 16.0 mV. The study now starts the write phase 0.4 us after WL, as the access budget allows, and both seeds are written with 13 mV and 24 mV of boost.
+
+## Boost lost to the rising WWL
+
+The first booster bench raised BOOST 50 ns after WRPH_N. At slow_cold the selected WWL was still charging from the rail when the switch opened, and code 1 gave 12.4 mV against about 40 mV a unit. The bench now raises BOOST once the replica WWL is up, as doolim_timing does, and code 1 gives 28.4 mV at slow_cold.
+
+At fast_hot code 1 still gives -3.1 mV and code 2 42.2 mV (`make booster`). The replica row that times BOOST sits on VBOOST, while the selected row charges its WWL through MRB, so BOOST rises while the real WWL is still drawing on the rail, and that charge comes out of the kick. A wider MRB would leak in fifteen idle rows through every boost. The loss is the same at every code, so calibration sees code 1 as adding nothing at fast_hot and picks the next code. Timing BOOST from a replica row behind its own row-rail switch would remove it, which is a change to doolim_timing and is listed.
 
 ## Logic clocked twice a cycle in the macro bench
 
