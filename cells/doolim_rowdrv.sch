@@ -56,6 +56,12 @@ C {lab_pin.sym} 980 150 0 0 {name=l25 lab=WLEN}
 C {lab_pin.sym} 1020 120 0 0 {name=l26 lab=NB}
 C {lab_pin.sym} 1020 150 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1020 180 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPH l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {keeper: holds WLB of an idle row while MPK1 is off in the write phase} 1260 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 -200 0 0 {name=l69 lab=WL}
+C {lab_pin.sym} 1220 -230 0 0 {name=l70 lab=VBOOST}
+C {lab_pin.sym} 1220 -200 0 0 {name=l71 lab=VBOOST}
+C {lab_pin.sym} 1220 -170 0 0 {name=l72 lab=WLB}
 T {WL stage} 1400 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MPL l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {L=0.5 leaks least for its drive} 1460 -230 0 0 0.2 0.2 {}
