@@ -48,7 +48,7 @@ A rising WL pulls X low through a stack of three NMOS (L = 0.18 um). X turns on 
 
 ### Row driver
 
-Every PMOS of the row driver has its source on VROW. Those whose gates swing only to VDD (SEL, WLEN and ACC) hang from VROW through MPK1 and MPK2. These are gated by WR, the complement of WRPH_N made on VROW, so they are off with their gates at the rail through the whole write phase. WRPH_N is low in that phase and turns MPW, which raises WWL, fully on. The WWL pull-down is a stack of four (SEL, ACC and two WRPH_N devices), so that the boosted WWL has two off devices in series to VSS.
+Every PMOS of the row driver has its source on VROW. Those whose gates swing only to VDD (SEL, WLEN and ACC) hang from VROW through MPK1 and MPK2. These are gated by WR, the complement of WRPH_N made on VROW, so they are off with their gates at the rail through the whole write phase. WRPH_N is low in that phase and turns MPW, which raises WWL, fully on. MPK1 is off in every row in that phase, so a weak keeper (MPH) gated by WL holds WLB of the idle rows at VROW. The WWL pull-down is a stack of four (SEL, ACC and two WRPH_N devices), so that the boosted WWL has two off devices in series to VSS.
 
 ### Devices
 
@@ -69,6 +69,7 @@ Every PMOS of the row driver has its source on VROW. Those whose gates swing onl
 | MPY, MNY, row rail | 0.3 / 1, 0.3 / 0.13 | Y, off on the kicked rail in every idle row |
 | MNW1 to MNW4, WWL pull-down | 0.6 / 0.25 | two WRPH_N devices in series under the boosted WWL |
 | MPL, WL pull-up | 2 / 0.5 | L = 0.5 leaks least for its drive |
+| MPH, WLB keeper | 0.15 / 1 | loses easily to the WLB pull-down of the selected row |
 
 The bank was sized when all sixteen rows sat on VBOOST. With one row on the rail a unit gives about 40 mV at 0.45 V, so code 7 gives 250 to 270 mV against the 150 mV that the plan asks for at 0.45 V. The bank is kept at that size, because the step of one code must exceed three sigma of the cell-to-cell spread (see below), and the spare range covers a later move toward low supply and cold.
 

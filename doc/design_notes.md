@@ -20,6 +20,10 @@ In the first write_margin run at slow_cold two samples of 54 (seeds 27 and 36) w
 
 The X pull-down is now a stack of three NMOS of L = 0.18 um (31 ns on nominal devices), MRB is 0.5 by 0.5 um instead of 1 by 1 um, and MRD is half as wide, so Y rises 75 ns after WL instead of 294 ns. The idle rows' leakage from a 0.87 V rail at fast_hot rose from 0.21 to 0.26 nA a row, and the droop at code 7, fast_hot, from 14.5 to 16.0 mV. The study now starts the write phase 0.4 us after WL, as the access budget allows, and both seeds are written with 13 mV and 24 mV of boost.
 
+## WLB of idle rows floating in the write phase
+
+MPK1 of the row driver is off in every row during the write phase, not only in the selected one, so the WLB of the fifteen idle rows was held by its charge alone. In the booster bench at fast_hot it fell 92 mV in the 1 us write phase of the code 0 slot, and idle WL14 rose 0.04 mV. A keeper PMOS (0.15 by 1 um) from VROW to WLB, gated by WL, now holds WLB of an idle row at VROW, and in the same run WLB stays within 0.2 mV of VDD. In the selected row WL sits at VROW, so the keeper is off with its gate at the rail.
+
 ## Boost lost to the rising WWL
 
 The first booster bench raised BOOST 50 ns after WRPH_N. At slow_cold the selected WWL was still charging from the rail when the switch opened, and code 1 gave 12.4 mV against about 40 mV a unit. The bench now raises BOOST once the replica WWL is up, as doolim_timing does, and code 1 gives 28.4 mV at slow_cold.
