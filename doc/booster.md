@@ -111,4 +111,58 @@ The same deck is the `booster` bench of signoff/doolim.toml, with two project ro
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from `make booster` on 2026-12-25 (build/booster/CORNER.log), on schematic netlists without layout parasitics or mismatch.
+
+Step of the selected WWL (mV):
+
+| Code | typical | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| 0 | 0.0 | 0.4 | 0.3 | 0.0 | -0.1 |
+| 1 | 12.8 | 28.4 | -3.0 | 24.1 | 5.8 |
+| 2 | 56.6 | 69.2 | 42.0 | 63.4 | 45.3 |
+| 3 | 99.7 | 109.6 | 87.3 | 102.4 | 84.9 |
+| 4 | 142.9 | 149.9 | 132.7 | 141.2 | 124.1 |
+| 5 | 185.8 | 190.1 | 178.1 | 179.8 | 163.0 |
+| 6 | 228.6 | 230.2 | 223.3 | 218.3 | 201.7 |
+| 7 | 271.2 | 270.9 | 268.1 | 256.9 | 240.0 |
+| 7 and guard | 313.7 | 313.1 | 312.7 | 295.4 | 278.7 |
+
+Droop of the selected WWL over the write phase (mV):
+
+| Code | typical | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| 0 | 0.0 | 0.6 | 0.4 | 0.0 | 0.0 |
+| 1 | 1.3 | 0.2 | 9.0 | 0.8 | 2.7 |
+| 2 | 1.9 | 0.2 | 13.1 | 1.0 | 3.3 |
+| 3 | 2.1 | 0.3 | 14.4 | 1.3 | 4.0 |
+| 4 | 2.4 | 0.3 | 14.9 | 1.3 | 4.5 |
+| 5 | 2.4 | 0.4 | 15.4 | 1.3 | 4.7 |
+| 6 | 2.4 | 0.5 | 15.9 | 1.3 | 4.8 |
+| 7 | 2.4 | 1.2 | 16.1 | 1.2 | 4.6 |
+| 7 and guard | 2.2 | 3.6 | 16.3 | 1.3 | 4.9 |
+
+Other figures:
+
+| Figure | typical | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| VBOOST step at code 7 (mV) | 285.2 | 273.7 | 268.2 | 276.5 | 250.3 |
+| recovery (us) | 0.232 | 0.437 | 0.218 | 0.240 | 0.255 |
+| idle WWL above VDD (mV) | 2.3 | 1.1 | 0.0 | 1.8 | 1.6 |
+| idle WL (mV) | 5.6 | 8.4 | 0.0 | 9.9 | 2.9 |
+| ACC to selected WWL low (ns) | 7.7 | 53.0 | 2.8 | 24.5 | 8.0 |
+| WLEN to selected WL at 90% (ns) | 8.9 | 62.2 | 3.8 | 25.6 | 13.4 |
+| decoder standby current (nA) | 0.85 | 0.19 | 38.4 | 0.45 | 11.2 |
+| booster standby current (nA) | 0.32 | 0.04 | 18.4 | 0.14 | 4.3 |
+
+The droop is nearly the same at every nonzero code, so it is the rail's off current and not the kick. At fast_hot and a 0.87 V rail an operating point of the pieces puts it at 1.3 nA in the selected row driver, as much in the replica row of doolim_timing (both on the boosted rail), 0.77 nA in the selected row's rail switch, 0.26 nA in each idle row's rail switch and 0.54 nA in the booster's own switch.
+
+Code 1 gives less than the later units at every corner, and nothing at fast_hot. BOOST rises once the replica WWL is up, but the selected row charges its WWL through MRB and is slower, so the rest of its charge comes out of the kick. The loss is the same at every code, so the steps from code 2 on are about 40 mV apart at every corner. Calibration chooses the code by a functional test and so steps past a code that adds nothing. Timing BOOST from a replica row behind its own rail switch would cure it, which is a change to doolim_timing and is on the pending list (boost_code1_fast_hot).
+
+| Target | Result |
+|---|---|
+| step at code 7 of at least 150 mV at 0.45 V | met, 270.9 mV at slow_cold, 256.9 mV at sf_cold and 240.0 mV at fs_hot |
+| droop under 20 mV at code 7 | met at every corner, at most 16.1 mV (fast_hot) |
+| code 0 adds nothing | met, within 0.4 mV |
+| VBOOST back within 5 mV of VDD in 0.3 us | met except at slow_cold (0.437 us), which still leaves the rail settled long before the next access |
+
+The bench's `signoff sim` runs are listed with the write margin below.
