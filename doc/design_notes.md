@@ -28,7 +28,7 @@ MPK1 of the row driver is off in every row during the write phase, not only in t
 
 The first booster bench raised BOOST 50 ns after WRPH_N. At slow_cold the selected WWL was still charging from the rail when the switch opened, and code 1 gave 12.4 mV against about 40 mV a unit. The bench now raises BOOST once the replica WWL is up, as doolim_timing does, and code 1 gives 28.4 mV at slow_cold.
 
-At fast_hot code 1 still gives -3.1 mV and code 2 42.2 mV (`make booster`). The replica row that times BOOST sits on VBOOST, while the selected row charges its WWL through MRB, so BOOST rises while the real WWL is still drawing on the rail, and that charge comes out of the kick. A wider MRB would leak in fifteen idle rows through every boost. The loss is the same at every code, so calibration sees code 1 as adding nothing at fast_hot and picks the next code. Timing BOOST from a replica row behind its own row-rail switch would remove it, which is a change to doolim_timing and is listed.
+Code 1 still gives 12.8 mV at typical, 5.8 mV at fs_hot and -3.0 mV at fast_hot, where code 2 gives 42.0 mV (`make booster`). The replica row that times BOOST sits on VBOOST, while the selected row charges its WWL through MRB, so BOOST rises while the real WWL is still drawing on the rail, and that charge comes out of the kick. A wider MRB would leak in fifteen idle rows through every boost. The loss is the same at every code, so calibration sees code 1 as adding nothing at fast_hot and picks the next code. Timing BOOST from a replica row behind its own row-rail switch would remove it, which is a change to doolim_timing and is listed.
 
 ## Logic clocked twice a cycle in the macro bench
 
