@@ -98,10 +98,12 @@ Findings on the plan
    * - R12
      - Every row driver sits on VBOOST, so a bank sized on one row gives a fraction of the step.
      - medium
-     - Bank of seven 45 fF units sized on the whole rail, switch gate driven from VBOOST, WLB
-       gate of the row driver on VBOOST.
-     - ``make booster``, recorded in ``doc/booster.md``. The droop at fast_hot is still over
-       20 mV and is listed.
+     - Each row has its own rail, moved from VDD to VBOOST by a row-rail switch once its WL is
+       up, so a boost lifts one row. Every PMOS on the boosted rail has its gate at the rail or
+       sits behind one that has. The bank of seven 45 fF units is kept from the sizing on the
+       whole rail and gives 240 to 271 mV at code 7 at 0.45 V.
+     - ``make booster`` and the ``booster`` bench (rows booster_droop and booster_step_code7),
+       recorded in ``doc/booster.md``. The droop at code 7 is at most 16.1 mV (fast_hot).
    * - R13
      - Six macro runs plus a fault aimed at a macro row exceed the CI time aim.
      - medium

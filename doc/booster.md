@@ -166,3 +166,17 @@ Code 1 gives less than the later units at every corner, and nothing at fast_hot.
 | VBOOST back within 5 mV of VDD in 0.3 us | met except at slow_cold (0.437 us), which still leaves the rail settled long before the next access |
 
 The bench's `signoff sim` runs are listed with the write margin below.
+
+## Write margin
+
+The write_margin study finds, for each mismatch sample, the lowest boost at which one bitcell is written in both directions, at slow_cold and at sf_cold. A sample is one ngspice run of the kit's mismatch models (`mos_ss_mismatch` or `mos_sf_mismatch`, with the cap corner's mismatch section) at `.option seed=N`, with N from 1 to 100 as `signoff sim` draws them, and seed 0 is the nominal cell. The cell sits on the real row driver, row-rail switch and column I/O, with the wordline loads of the timing's replica row and 10 fF on each bitline. Every device of the deck carries its own mismatch draw.
+
+Each trial is one write access. The write drivers and ACC start at 50 ns, WLEN at 100 ns and the write phase at 500 ns, and the phase lasts 0.3 us, the write window of the budget. VBOOST comes from a source through 1 kohm and steps to VDD plus the trial's boost 30 ns into the write phase. The cell starts from the opposite data (`.ic`) and counts as written when, 150 ns after the access, the new 1 is above 0.8 VDD and the new 0 below 0.2 VDD. The boost is bisected in seven steps between -60 and 300 mV, so it is found to 2.8 mV. A sample that is written at -60 mV is counted at -60 mV, and one that is not written at 300 mV at 300 mV, and both are reported as censored. The harder of the two directions is the sample's figure, and its lowest code is the lowest code whose step in `make booster` at the same corner reaches it.
+
+To run the study, type
+
+    make write_margin
+
+It runs the booster bench at slow_cold and sf_cold first if their logs are out of date, then the samples two ngspice runs at a time, each on one thread. It writes build/write_margin/CORNER.csv (one line a sample) and build/write_margin/figures.txt, and every sample's deck and log under build/write_margin/CORNER/seedN. `WRITE_MARGIN_SAMPLES` sets the number of samples.
+
+WRITE_MARGIN_PLACEHOLDER
