@@ -48,7 +48,7 @@ At slow_cold the first calibration access raises WL15 too late for SAE to fire b
 
 In that CI run `.ci/run` itself exited 1, because it compared the whole last line of `signoff run` with the bare words SIGNOFF OPEN. The comparison now takes the verdict at the start of the line. The same run also met active_power while the row was still on the pending list, and the row has been removed since. Neither change was followed by another whole CI run.
 
-The booster's step per code at 0.45 V is 20.3 mV (code 1) to 155.9 mV (code 7) at sf_cold and 22.6 to 168.5 mV at slow_cold (`make booster`, `doc/booster.md`).
+Only the selected row is lifted by the booster. At 0.45 V code 7 lifts its WWL by 256.9 mV at sf_cold and 270.9 mV at slow_cold, about 40 mV a code from code 2 on, and the droop at code 7 is at most 16.1 mV, at fast_hot (`make booster` on 2026-12-25, `doc/booster.md`).
 
 Open items, with their reasons, are in `signoff/pending`.
 
@@ -85,6 +85,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icar
 | `make test` | Runs the tests of the measurement scripts and the logic |
 | `make check` | Runs `signoff run signoff/doolim.toml`, every bench at every corner of its rows |
 | `make booster` | Booster steps and droop at the five corners (`doc/booster.md`) |
+| `make write_margin` | Boost that a write needs over 100 mismatch samples at slow_cold and sf_cold (`doc/booster.md`) |
 
 `.ci/run` installs what it needs and runs `make`, `make test` and `make check` in that order.
 
