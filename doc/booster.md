@@ -165,7 +165,14 @@ Code 1 gives less than the later units at every corner, and nothing at fast_hot.
 | code 0 adds nothing | met, within 0.4 mV |
 | VBOOST back within 5 mV of VDD in 0.3 us | met except at slow_cold (0.437 us), which still leaves the rail settled long before the next access |
 
-The bench's `signoff sim` runs are listed with the write margin below.
+The same deck as the `booster` bench of signoff, run on 2026-12-25 with `signoff sim signoff/doolim.toml booster --corner typical` and `--corner fast_hot`, met both project rows:
+
+| Corner | droop_mv_code7 (mV) | step_mv_code7 (mV) |
+|---|---|---|
+| typical | 1.56 | 270.3 |
+| fast_hot | 16.0 | 267.8 |
+
+signoff adds its own options (`method=gear trtol=0.3`) to the deck, so its figures differ slightly from those of `make booster`.
 
 ## Write margin
 
