@@ -174,6 +174,10 @@ The same deck as the `booster` bench of signoff, run on 2026-12-25 with `signoff
 
 signoff adds its own options (`method=gear trtol=0.3`) to the deck, so its figures differ slightly from those of `make booster`.
 
+## Macro run
+
+The whole macro at typical (`signoff sim signoff/doolim.toml macro --corner typical --out /work/exp/booster_run`, 2026-12-25) stopped with "timestep too small" at 14.01 us, 9 ns after the second falling edge of the clock after reset, so it shows neither a boosted write nor a read. Its run at 0.40 V stopped the same way at 14.48 us. The same command on the unchanged main branch (commit 526f84d) stopped at 14.26 us at typical and at 17 ns at 0.40 V, so the stop is not caused by the row rails or the guard. It is the failure described in the design notes under NaN from the PSP gate current.
+
 ## Write margin
 
 The write_margin study finds, for each mismatch sample, the lowest boost at which one bitcell is written in both directions, at slow_cold and at sf_cold. A sample is one ngspice run of the kit's mismatch models (`mos_ss_mismatch` or `mos_sf_mismatch`, with the cap corner's mismatch section) at `.option seed=N`, with N from 1 to 100 as `signoff sim` draws them, and seed 0 is the nominal cell. The cell sits on the real row driver, row-rail switch and column I/O, with the wordline loads of the timing's replica row and 10 fF on each bitline. Every device of the deck carries its own mismatch draw.
