@@ -209,10 +209,14 @@ def booster_steps(log):
     return values[:8], values[8] - values[7]
 
 
-def simulate(corner, seed, folder):
+def simulate(corner, seed, folder, reuse=False):
+    text = deck(corner, seed)
+    log = folder / "deck.log"
+    if reuse and log.exists() and (folder / "deck.sp").read_text() == text:
+        return parse(log.read_text())
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {os.environ['PDK_ROOT']}/{OSDI}\n")
-    (folder / "deck.sp").write_text(deck(corner, seed))
+    (folder / "deck.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "deck.log").write_text(result.stdout + result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines()
@@ -243,8 +247,15 @@ def summary(corner, rows, steps, guard):
     for code in range(8):
         figure(f"{corner}_lowest_code{code}", codes.count(code))
     figure(f"{corner}_lowest_code_none", codes.count(None))
-    # Calibration on word 31 locks one above the code of its hardest cell, which is at least
-    # the mean cell for all but 1 in 256 macros. The guard must carry the 3-sigma cell from there.
+    # Calibration on word 31 locks one code above its hardest cell, which needs at least the mean
+    # for all but 1 in 256 macros. Wherever the mean falls against the steps, the lock then gives
+    # the mean plus the smallest step of one code, and the guard must cover the rest of 3 sigma.
+    smallest = min(high - low for low, high in zip(steps, steps[1:]))
+    figure(f"{corner}_smallest_code_step_mv", smallest, 1)
+    figure(f"{corner}_guard_needed_mv", max(0.0, 3 * sigma - smallest), 1)
+    figure(f"{corner}_guard_margin_mv", guard - (3 * sigma - smallest), 1)
+
+    # The same for the mean cell of this run
     mean_code = lowest_code(mean, steps)
     if mean_code is None or mean_code >= 7:
         raise MeasureError(f"{corner}: the mean cell needs code {mean_code}, so no code is left for the lock")
@@ -252,8 +263,8 @@ def summary(corner, rows, steps, guard):
     figure(f"{corner}_code_mean_cell", mean_code)
     figure(f"{corner}_locked_code", locked)
     figure(f"{corner}_locked_step_mv", steps[locked], 1)
-    figure(f"{corner}_guard_needed_mv", max(0.0, three_sigma - steps[locked]), 1)
-    figure(f"{corner}_margin_3sigma_mv", steps[locked] + guard - three_sigma, 1)
+    figure(f"{corner}_locked_margin_mv", steps[locked] - three_sigma, 1)
+    figure(f"{corner}_locked_guard_margin_mv", steps[locked] + guard - three_sigma, 1)
 
 
 def main(arguments):
@@ -262,6 +273,7 @@ def main(arguments):
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/write_margin")
+    parser.add_argument("--reuse", action="store_true", help="read a sample's log again where its deck is unchanged")
     options = parser.parse_args(arguments)
     out = Path(options.out)
     for corner in options.corner or sorted(CORNERS, reverse=True):
@@ -269,7 +281,7 @@ def main(arguments):
         seeds = [0] + list(range(1, options.samples + 1))
         progress(f"write_margin: {corner}, nominal and {options.samples} samples, {options.jobs} at a time")
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            jobs = {seed: pool.submit(simulate, corner, seed, out / corner / f"seed{seed}") for seed in seeds}
+            jobs = {seed: pool.submit(simulate, corner, seed, out / corner / f"seed{seed}", options.reuse) for seed in seeds}
             results = {}
             for seed in seeds:
                 results[seed] = jobs[seed].result()

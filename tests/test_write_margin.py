@@ -91,3 +91,25 @@ def test_booster_log_needs_every_code(tmp_path):
     log.write_text("\n".join(lines[:-1]) + "\nstep_mv_code7_guard = 287.5\n")
     with pytest.raises(MeasureError):
         write_margin.booster_steps(log)
+
+
+# Guard sizing from the spread
+def test_summary_guard(capsys):
+    # Mean 20 mV and sample sigma 20 mV, so 3 sigma is 60 mV against a smallest step of 23.7 mV
+    needed = [0.0, 40.0] * 5
+    rows = [{"needed_mv": value, "censored": 0, "lowest_code": write_margin.lowest_code(value, STEPS)}
+            for value in needed]
+    sigma = (sum((value - 20.0) ** 2 for value in needed) / 9) ** 0.5
+    write_margin.summary("sf_cold", rows, STEPS, 40.0)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["sf_cold_needed_mean_mv"]) == pytest.approx(20.0, abs=0.05)
+    assert float(figures["sf_cold_needed_sigma_mv"]) == pytest.approx(sigma, abs=0.05)
+    assert float(figures["sf_cold_smallest_code_step_mv"]) == pytest.approx(23.7, abs=0.05)
+    assert float(figures["sf_cold_guard_needed_mv"]) == pytest.approx(3 * sigma - 23.7, abs=0.1)
+    assert float(figures["sf_cold_guard_margin_mv"]) == pytest.approx(40.0 - (3 * sigma - 23.7), abs=0.1)
+    assert figures["sf_cold_locked_code"] == "2"
+
+
+def test_summary_needs_two_samples():
+    with pytest.raises(MeasureError):
+        write_margin.summary("sf_cold", [{"needed_mv": 1.0, "censored": 0, "lowest_code": 1}], STEPS, 40.0)
