@@ -13,6 +13,7 @@ BOOSTER_sf_cold := sf cap_typ 0 0.45
 BOOSTER_fs_hot := fs cap_typ 70 0.45
 
 WRITE_MARGIN_SAMPLES ?= 100
+WRITE_MARGIN_FLAGS ?=
 
 .PHONY: booster write_margin
 
@@ -47,10 +48,12 @@ build/booster/%.log: $(BOOSTER_LEAVES) netlist/doolim_decoder.sp netlist/doolim_
 
 # Write margin at slow_cold and sf_cold, seeds 1 to WRITE_MARGIN_SAMPLES and the nominal
 # cell, two ngspice runs at a time. It reads the code steps from the booster logs.
+# WRITE_MARGIN_FLAGS=--reuse reads a sample's log again where its deck has not changed.
 write_margin: build/booster/slow_cold.log build/booster/sf_cold.log benches/write_margin.py \
   $(addprefix build/,doolim_bitcell.spice doolim_inv.spice doolim_drv.spice doolim_rowdrv.spice \
   doolim_rowrail.spice doolim_io.spice)
 	@mkdir -p build/write_margin
-	@$(PYTHON) benches/write_margin.py --samples $(WRITE_MARGIN_SAMPLES) --jobs 2 \
-	  --out build/write_margin > build/write_margin/figures.txt; status=$$?; \
+	@$(PYTHON) benches/write_margin.py --samples $(WRITE_MARGIN_SAMPLES) --jobs 2 $(WRITE_MARGIN_FLAGS) \
+	  --out build/write_margin > build/write_margin/figures.txt.new; status=$$?; \
+	  mv build/write_margin/figures.txt.new build/write_margin/figures.txt; \
 	  cat build/write_margin/figures.txt; exit $$status
