@@ -37,7 +37,7 @@ WRITE_NS = 500
 WRITE_PHASE_NS = 300
 
 
-def deck(corner, seed):
+def deck(corner, seed, step_ns=5):
     """One sample: a bitcell on the row driver and rail switch of its row, with the boost
     that writes it searched by bisection in each direction."""
     process, cap, temp, vdd = CORNERS[corner]
@@ -116,7 +116,7 @@ foreach data 1 0
     end
     alterparam boost_mv = $&probe
     reset
-    tran 2n {stop}n 0 5n
+    tran 2n {stop}n 0 {step_ns}n
     let last = length(v(xcell.q)) - 1
     let q_end = v(xcell.q)[last]
     let qb_end = v(xcell.qb)[last]
@@ -209,21 +209,38 @@ def booster_steps(log):
     return values[:8], values[8] - values[7]
 
 
-def simulate(corner, seed, folder, reuse=False):
-    text = deck(corner, seed)
+class SimulationError(MeasureError):
+    pass
+
+
+def run_deck(corner, seed, folder, step_ns, reuse):
+    text = deck(corner, seed, step_ns)
     log = folder / "deck.log"
     if reuse and log.exists() and (folder / "deck.sp").read_text() == text:
-        return parse(log.read_text())
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {os.environ['PDK_ROOT']}/{OSDI}\n")
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "deck.log").write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|failed!", line)]
-    if result.returncode or bad:
-        raise MeasureError(f"ngspice failed on {corner} seed {seed}: {(bad or ['exit ' + str(result.returncode)])[0]}")
-    return parse(result.stdout)
+        output = log.read_text()
+    else:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {os.environ['PDK_ROOT']}/{OSDI}\n")
+        (folder / "deck.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        if result.returncode:
+            output += f"\nError: ngspice exit {result.returncode}\n"
+        log.write_text(output)
+    bad = [line for line in output.splitlines() if re.search(r"(?i)\berror\b|timestep too small|failed!", line)]
+    if bad:
+        raise SimulationError(f"ngspice failed on {corner} seed {seed} at a {step_ns} ns step: {bad[0]}")
+    return parse(output)
+
+
+def simulate(corner, seed, folder, reuse=False):
+    """A sample's results and the maximum time step that gave them. A run that stops, which the
+    kit's PSP model does now and then, is repeated once with a 2 ns step."""
+    try:
+        return run_deck(corner, seed, folder, 5, reuse), 5
+    except SimulationError as error:
+        progress(f"write_margin: {error}, repeating it at a 2 ns step")
+    return run_deck(corner, seed, folder / "retry", 2, reuse), 2
 
 
 def summary(corner, rows, steps, guard):
@@ -255,6 +272,12 @@ def summary(corner, rows, steps, guard):
     figure(f"{corner}_guard_needed_mv", max(0.0, 3 * sigma - smallest), 1)
     figure(f"{corner}_guard_margin_mv", guard - (3 * sigma - smallest), 1)
 
+    # Repeat with the upper 95 % bound of sigma (normal approximation of its spread)
+    upper = sigma / (1 - 1.96 / math.sqrt(2 * (len(rows) - 1)))
+    figure(f"{corner}_needed_sigma_upper_mv", upper, 1)
+    figure(f"{corner}_guard_needed_upper_mv", max(0.0, 3 * upper - smallest), 1)
+    figure(f"{corner}_guard_margin_upper_mv", guard - (3 * upper - smallest), 1)
+
     # The same for the mean cell of this run
     mean_code = lowest_code(mean, steps)
     if mean_code is None or mean_code >= 7:
@@ -276,31 +299,42 @@ def main(arguments):
     parser.add_argument("--reuse", action="store_true", help="read a sample's log again where its deck is unchanged")
     options = parser.parse_args(arguments)
     out = Path(options.out)
+    missed = 0
     for corner in options.corner or sorted(CORNERS, reverse=True):
         steps, guard = booster_steps(ROOT / "build" / "booster" / f"{corner}.log")
         seeds = [0] + list(range(1, options.samples + 1))
         progress(f"write_margin: {corner}, nominal and {options.samples} samples, {options.jobs} at a time")
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             jobs = {seed: pool.submit(simulate, corner, seed, out / corner / f"seed{seed}", options.reuse) for seed in seeds}
-            results = {}
+            results, failed = {}, []
             for seed in seeds:
-                results[seed] = jobs[seed].result()
+                try:
+                    results[seed] = jobs[seed].result()
+                except SimulationError as error:
+                    progress(f"write_margin: {error}")
+                    failed.append(seed)
                 if seed % 10 == 0:
                     progress(f"write_margin: {corner} seed {seed} done")
+        if 0 in failed:
+            raise MeasureError(f"{corner}: the nominal cell did not simulate")
         rows = []
-        for seed in seeds:
-            needed, censored = hardest(results[seed])
-            rows.append({"seed": seed, "needed_up_mv": round(results[seed][1][0], 2),
-                         "needed_down_mv": round(results[seed][0][0], 2), "needed_mv": round(needed, 2),
-                         "censored": censored, "lowest_code": lowest_code(needed, steps)})
+        for seed in sorted(results):
+            (result, step_ns) = results[seed]
+            needed, censored = hardest(result)
+            rows.append({"seed": seed, "needed_up_mv": round(result[1][0], 2),
+                         "needed_down_mv": round(result[0][0], 2), "needed_mv": round(needed, 2),
+                         "censored": censored, "lowest_code": lowest_code(needed, steps), "max_step_ns": step_ns})
         with open(out / f"{corner}.csv", "w", newline="") as handle:
             writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
             writer.writeheader()
             writer.writerows(rows)
         nominal = rows[0]
         figure(f"{corner}_nominal_needed_mv", nominal["needed_mv"], 1)
+        figure(f"{corner}_repeated_at_2ns", sum(1 for row in rows if row["max_step_ns"] == 2))
+        figure(f"{corner}_failed_runs", len(failed))
         summary(corner, rows[1:], steps, guard)
-    return 0
+        missed += len(failed)
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

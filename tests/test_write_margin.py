@@ -108,6 +108,8 @@ def test_summary_guard(capsys):
     assert float(figures["sf_cold_guard_needed_mv"]) == pytest.approx(3 * sigma - 23.7, abs=0.1)
     assert float(figures["sf_cold_guard_margin_mv"]) == pytest.approx(40.0 - (3 * sigma - 23.7), abs=0.1)
     assert figures["sf_cold_locked_code"] == "2"
+    upper = sigma / (1 - 1.96 / 18 ** 0.5)
+    assert float(figures["sf_cold_guard_needed_upper_mv"]) == pytest.approx(3 * upper - 23.7, abs=0.1)
 
 
 def test_summary_needs_two_samples():
