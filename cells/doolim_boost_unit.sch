@@ -52,7 +52,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l24 lab=VSS}
 T {Bank unit} 900 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=C1 model=cap_cmim w=5.4e-6 l=5.4e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-T {45 fF: about 40 mV a unit at 0.45 V on the rail of one row.
+T {45 fF: about 36 mV a unit at 0.45 V on the rail of one row.
 The format leaves out m, so every unit stays its own instance with its own mismatch.} 940 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -180 0 0 {name=l25 lab=VBOOST}
 C {lab_pin.sym} 900 -120 0 0 {name=l26 lab=PLATE}

@@ -72,9 +72,12 @@ Findings on the plan
      - Mismatch spreads the boost a write needs by about one code step, so the locked code can
        fail a cell outside word 31.
      - high
-     - None yet. The step per code is 20 to 23 mV (``make booster``), and the spread has not
-       been measured.
-     - write_margin study and a one-seed mismatch macro run: *not built*.
+     - A guard of two bank units is kicked on every write except to word 31. One code step is
+       0.73 (slow_cold) and 0.59 (sf_cold) of three sigma of the spread, so the rule of a step
+       above three sigma is not met and is listed. The guard carries the three-sigma cell with
+       49.1 and 31.7 mV to spare.
+     - write_margin study (``make write_margin``), recorded in ``doc/booster.md``. The one-seed
+       mismatch macro run: *not built*.
    * - R9
      - A code locked warm at 0.55 V can be short when the chip later runs cold at 0.45 V.
      - high
@@ -101,9 +104,9 @@ Findings on the plan
      - Each row has its own rail, moved from VDD to VBOOST by a row-rail switch once its WL is
        up, so a boost lifts one row. Every PMOS on the boosted rail has its gate at the rail or
        sits behind one that has. The bank of seven 45 fF units is kept from the sizing on the
-       whole rail and gives 240 to 271 mV at code 7 at 0.45 V.
+       whole rail and gives 220 to 247 mV at code 7 at 0.45 V.
      - ``make booster`` and the ``booster`` bench (rows booster_droop and booster_step_code7),
-       recorded in ``doc/booster.md``. The droop at code 7 is at most 16.1 mV (fast_hot).
+       recorded in ``doc/booster.md``. The droop at code 7 is at most 14.8 mV (fast_hot).
    * - R13
      - Six macro runs plus a fault aimed at a macro row exceed the CI time aim.
      - medium

@@ -34,8 +34,8 @@ Xunit2c KICK CODE2 VBOOST VDD VSS doolim_boost_unit
 Xunit2d KICK CODE2 VBOOST VDD VSS doolim_boost_unit
 
 * Guard, two units
-* One unit just carries the 3-sigma cell of the write_margin study at sf_cold (2.3 mV to
-* spare), and the upper 95 % bound of its sigma needs 46 mV, so the guard is two units.
+* One unit (38.5 mV at sf_cold) left 2.3 mV over the 3-sigma cell of the write_margin study
+* and fell short at the upper 95 % bound of its sigma, so the guard is two units.
 Xguard1 KICK GUARD VBOOST VDD VSS doolim_boost_unit
 Xguard2 KICK GUARD VBOOST VDD VSS doolim_boost_unit
 

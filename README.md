@@ -48,7 +48,7 @@ At slow_cold the first calibration access raises WL15 too late for SAE to fire b
 
 In that CI run `.ci/run` itself exited 1, because it compared the whole last line of `signoff run` with the bare words SIGNOFF OPEN. The comparison now takes the verdict at the start of the line. The same run also met active_power while the row was still on the pending list, and the row has been removed since. Neither change was followed by another whole CI run.
 
-Only the selected row is lifted by the booster. At 0.45 V code 7 lifts its WWL by 256.9 mV at sf_cold and 270.9 mV at slow_cold, about 40 mV a code from code 2 on, and the droop at code 7 is at most 16.1 mV, at fast_hot (`make booster` on 2026-12-25, `doc/booster.md`).
+Only the selected row is lifted by the booster. At 0.45 V code 7 lifts its WWL by 235.7 mV at sf_cold and 247.4 mV at slow_cold, about 36 mV a code from code 2 on, and the droop at code 7 is at most 14.8 mV, at fast_hot (`make booster` on 2026-12-25). Over 100 mismatch samples the boost that a write needs has a sigma of 20.1 mV at sf_cold, so two guard units are kicked on every write outside word 31 (`make write_margin`, `doc/booster.md`).
 
 Open items, with their reasons, are in `signoff/pending`.
 

@@ -2,7 +2,7 @@
 
 The booster lifts VBOOST above VDD during the write phase, so both wordlines of the written row drive the series access devices of its cells harder. Only the selected row sees the boost. Each row drives WL and WWL from its own rail VROW, and a row-rail switch (doolim_rowrail) moves VROW from VDD to VBOOST once that row's WL is up. The fifteen idle rows stay on VDD and load VBOOST only with the gates and off currents of their switches.
 
-In standby a PMOS switch ties VBOOST to VDD. When BOOST rises, the switch opens and the bottom plates of a binary-weighted bank of cap_cmim units are kicked from VSS to VDD. The 3-bit code that the calibration logic finds at power-up selects 0 to 7 units. One more unit, the guard, is kicked on every write that is not to word 31, the calibration word.
+In standby a PMOS switch ties VBOOST to VDD. When BOOST rises, the switch opens and the bottom plates of a binary-weighted bank of cap_cmim units are kicked from VSS to VDD. The 3-bit code that the calibration logic finds at power-up selects 0 to 7 units. Two more units, the guard, are kicked on every write that is not to word 31, the calibration word.
 
 ## Ports
 
@@ -11,7 +11,7 @@ In standby a PMOS switch ties VBOOST to VDD. When BOOST rises, the switch opens 
 | Port | Direction | Function |
 |---|---|---|
 | BOOST | in | boost request, 0 to VDD, high for the write phase |
-| GUARD | in | kicks the guard unit with the bank |
+| GUARD | in | kicks the two guard units with the bank |
 | CODE0, CODE1, CODE2 | in | number of units kicked, CODE0 is the least significant bit |
 | VBOOST | inout | boosted rail, taken by the selected row's rail switch |
 | VDD, VSS | supply | core supply and ground |
@@ -28,7 +28,7 @@ CODE and GUARD must be stable while BOOST is high. In the macro GUARD comes from
 | cells/doolim_boost_unit.sch | one bank unit with its enable NAND, its plate driver and one cap_cmim |
 | cells/doolim_rowrail.sch | row-rail switch with its level shifter |
 | cells/doolim_rowdrv.sch | WL and WWL drivers of one row, on VROW |
-| netlist/doolim_booster.sp | `doolim_booster`, the sequencing gates, seven code units and the guard unit |
+| netlist/doolim_booster.sp | `doolim_booster`, the sequencing gates, seven code units and two guard units |
 | netlist/doolim_decoder.sp | predecoders, and a rail switch and a driver for each of the 16 rows |
 | benches/booster.sp | booster testbench |
 | benches/write_margin.py | write_margin study |
@@ -71,11 +71,11 @@ Every PMOS of the row driver has its source on VROW. Those whose gates swing onl
 | MPL, WL pull-up | 2 / 0.5 | L = 0.5 leaks least for its drive |
 | MPH, WLB keeper | 0.15 / 1 | loses easily to the WLB pull-down of the selected row |
 
-The bank was sized when all sixteen rows sat on VBOOST. With one row on the rail a unit gives about 40 mV at 0.45 V, so code 7 gives 250 to 270 mV against the 150 mV that the plan asks for at 0.45 V. The bank is kept at that size, because the step of one code must exceed three sigma of the cell-to-cell spread (see below), and the spare range covers a later move toward low supply and cold.
+The bank was sized when all sixteen rows sat on VBOOST. With one row on the rail a unit gives about 36 mV at 0.45 V, so code 7 gives 220 to 247 mV against the 150 mV that the plan asks for at 0.45 V. The bank is kept at that size, because the step of one code must exceed three sigma of the cell-to-cell spread (see below), and the spare range covers a later move toward low supply and cold.
 
 ## Boost guard
 
-Calibration locks the lowest code at which word 31 is written and read back, plus one. That code is proven on the eight cells of word 31 only, and the boost a write needs spreads from cell to cell. The guard unit adds one unit of boost to every write outside word 31. The search writes only word 31, so it finds its code without the guard, and the cells of word 31 have already passed one code below the locked one. The rule is four gates on the registered address in netlist/doolim_analog.sp (GUARD is low for A = 31). It sits in the analog level because that level already has the registered address, and because the port list of doolim_analog, which the testbenches instantiate, carries no READY.
+Calibration locks the lowest code at which word 31 is written and read back, plus one. That code is proven on the eight cells of word 31 only, and the boost a write needs spreads from cell to cell. The guard adds two units of boost to every write outside word 31. The search writes only word 31, so it finds its code without the guard, and the cells of word 31 have already passed one code below the locked one. The rule is four gates on the registered address in netlist/doolim_analog.sp (GUARD is low for A = 31). It sits in the analog level because that level already has the registered address, and because the port list of doolim_analog, which the testbenches instantiate, carries no READY.
 
 The guard is sized from the write_margin study below.
 
@@ -117,53 +117,53 @@ Step of the selected WWL (mV):
 
 | Code | typical | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| 0 | 0.0 | 0.4 | 0.3 | 0.0 | -0.1 |
-| 1 | 12.8 | 28.4 | -3.0 | 24.1 | 5.8 |
-| 2 | 56.6 | 69.2 | 42.0 | 63.4 | 45.3 |
-| 3 | 99.7 | 109.6 | 87.3 | 102.4 | 84.9 |
-| 4 | 142.9 | 149.9 | 132.7 | 141.2 | 124.1 |
-| 5 | 185.8 | 190.1 | 178.1 | 179.8 | 163.0 |
-| 6 | 228.6 | 230.2 | 223.3 | 218.3 | 201.7 |
-| 7 | 271.2 | 270.9 | 268.1 | 256.9 | 240.0 |
-| 7 and guard | 313.7 | 313.1 | 312.7 | 295.4 | 278.7 |
+| 0 | -0.0 | 0.4 | 0.2 | -0.0 | -0.1 |
+| 1 | 10.6 | 25.1 | -4.2 | 21.2 | 4.4 |
+| 2 | 50.8 | 62.6 | 37.8 | 57.4 | 40.7 |
+| 3 | 90.7 | 99.8 | 79.5 | 93.4 | 77.1 |
+| 4 | 130.4 | 136.8 | 121.3 | 129.1 | 113.3 |
+| 5 | 170.0 | 173.7 | 163.2 | 164.7 | 149.2 |
+| 6 | 209.6 | 210.6 | 205.0 | 200.3 | 184.9 |
+| 7 | 248.9 | 247.4 | 246.8 | 235.7 | 220.3 |
+| 7 and guard | 326.9 | 322.5 | 329.2 | 306.5 | 291.4 |
 
 Droop of the selected WWL over the write phase (mV):
 
 | Code | typical | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| 0 | 0.0 | 0.6 | 0.4 | 0.0 | 0.0 |
-| 1 | 1.3 | 0.2 | 9.0 | 0.8 | 2.7 |
-| 2 | 1.9 | 0.2 | 13.1 | 1.0 | 3.3 |
-| 3 | 2.1 | 0.3 | 14.4 | 1.3 | 4.0 |
-| 4 | 2.4 | 0.3 | 14.9 | 1.3 | 4.5 |
-| 5 | 2.4 | 0.4 | 15.4 | 1.3 | 4.7 |
-| 6 | 2.4 | 0.5 | 15.9 | 1.3 | 4.8 |
-| 7 | 2.4 | 1.2 | 16.1 | 1.2 | 4.6 |
-| 7 and guard | 2.2 | 3.6 | 16.3 | 1.3 | 4.9 |
+| 0 | 0.0 | 0.5 | 0.3 | 0.0 | 0.0 |
+| 1 | 1.1 | 0.2 | 8.1 | 0.6 | 2.4 |
+| 2 | 1.6 | 0.2 | 12.2 | 0.8 | 3.0 |
+| 3 | 2.0 | 0.2 | 13.2 | 1.0 | 3.6 |
+| 4 | 2.1 | 0.3 | 13.7 | 1.1 | 4.1 |
+| 5 | 2.3 | 0.3 | 14.0 | 1.1 | 4.3 |
+| 6 | 2.4 | 0.4 | 14.4 | 1.1 | 4.4 |
+| 7 | 2.2 | 0.5 | 14.8 | 1.0 | 4.4 |
+| 7 and guard | 1.6 | 2.4 | 15.3 | 0.9 | 4.7 |
 
 Other figures:
 
 | Figure | typical | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| VBOOST step at code 7 (mV) | 285.2 | 273.7 | 268.2 | 276.5 | 250.3 |
-| recovery (us) | 0.232 | 0.437 | 0.218 | 0.240 | 0.255 |
-| idle WWL above VDD (mV) | 2.3 | 1.1 | 0.0 | 1.8 | 1.6 |
-| idle WL (mV) | 5.6 | 8.4 | 0.0 | 9.9 | 2.9 |
+| VBOOST step at code 7 (mV) | 259.4 | 249.2 | 246.8 | 256.0 | 228.0 |
+| recovery (us) | 0.233 | 0.444 | 0.219 | 0.241 | 0.255 |
+| idle WWL above VDD (mV) | 2.4 | 1.2 | -0.0 | 1.8 | 1.7 |
+| idle WL (mV) | 5.8 | 8.8 | 0.0 | 10.3 | 3.1 |
 | ACC to selected WWL low (ns) | 7.7 | 53.0 | 2.8 | 24.5 | 8.0 |
 | WLEN to selected WL at 90% (ns) | 8.9 | 62.2 | 3.8 | 25.6 | 13.4 |
-| decoder standby current (nA) | 0.85 | 0.19 | 38.4 | 0.45 | 11.2 |
-| booster standby current (nA) | 0.32 | 0.04 | 18.4 | 0.14 | 4.3 |
+| decoder standby current (nA) | 0.85 | 0.19 | 38.38 | 0.31 | 11.19 |
+| booster standby current (nA) | 0.34 | 0.04 | 19.31 | 0.12 | 4.54 |
 
 The droop is nearly the same at every nonzero code, so it is the rail's off current and not the kick. At fast_hot and a 0.87 V rail an operating point of the pieces puts it at 1.3 nA in the selected row driver, as much in the replica row of doolim_timing (both on the boosted rail), 0.77 nA in the selected row's rail switch, 0.26 nA in each idle row's rail switch and 0.54 nA in the booster's own switch.
 
-Code 1 gives less than the later units at every corner, and nothing at fast_hot. BOOST rises once the replica WWL is up, but the selected row charges its WWL through MRB and is slower, so the rest of its charge comes out of the kick. The loss is the same at every code, so the steps from code 2 on are about 40 mV apart at every corner. Calibration chooses the code by a functional test and so steps past a code that adds nothing. Timing BOOST from a replica row behind its own rail switch would cure it, which is a change to doolim_timing and is on the pending list (boost_code1_fast_hot).
+Code 1 gives less than the later units at every corner, and nothing at fast_hot. BOOST rises once the replica WWL is up, but the selected row charges its WWL through MRB and is slower, so the rest of its charge comes out of the kick. The loss is the same at every code, so the steps from code 2 on are 36 to 42 mV apart at every corner. Calibration chooses the code by a functional test and so steps past a code that adds nothing. Timing BOOST from a replica row behind its own rail switch would cure it, which is a change to doolim_timing and is on the pending list (boost_code1_fast_hot).
 
 | Target | Result |
 |---|---|
-| step at code 7 of at least 150 mV at 0.45 V | met, 270.9 mV at slow_cold, 256.9 mV at sf_cold and 240.0 mV at fs_hot |
-| droop under 20 mV at code 7 | met at every corner, at most 16.1 mV (fast_hot) |
+| step at code 7 of at least 150 mV at 0.45 V | met, 247.4 mV at slow_cold, 235.7 mV at sf_cold and 220.3 mV at fs_hot |
+| droop under 20 mV at code 7 | met at every corner, at most 14.8 mV (fast_hot) |
 | code 0 adds nothing | met, within 0.4 mV |
-| VBOOST back within 5 mV of VDD in 0.3 us | met except at slow_cold (0.437 us), which still leaves the rail settled long before the next access |
+| VBOOST back within 5 mV of VDD in 0.3 us | met except at slow_cold (0.444 us), which still leaves the rail settled long before the next access |
 
 The same deck as the `booster` bench of signoff, run on 2026-12-25 with `signoff sim signoff/doolim.toml booster --corner typical` and `--corner fast_hot`, met both project rows:
 
@@ -190,4 +190,45 @@ To run the study, type
 
 It runs the booster bench at slow_cold and sf_cold first if their logs are out of date, then the samples two ngspice runs at a time, each on one thread. It writes build/write_margin/CORNER.csv (one line a sample) and build/write_margin/figures.txt, and every sample's deck and log under build/write_margin/CORNER/seedN. `WRITE_MARGIN_SAMPLES` sets the number of samples.
 
-WRITE_MARGIN_PLACEHOLDER
+### Results
+
+Every figure below comes from `make write_margin` on 2026-12-25 (build/write_margin/figures.txt), with the code steps of the `make booster` logs of the same day. The 200 samples were simulated once, and the summary was read again from their logs with `WRITE_MARGIN_FLAGS=--reuse` after the guard grew to two units, which changes the code steps but no sample.
+
+| Figure | slow_cold | sf_cold |
+|---|---|---|
+| nominal cell (mV) | 7.5 | 21.6 |
+| mean of 100 samples (mV) | 15.7 | 30.0 |
+| sigma (mV) | 16.9 | 20.1 |
+| mean plus 3 sigma (mV) | 66.5 | 90.3 |
+| hardest sample (mV) | 75.0 (seed 15) | 94.7 (seed 15) |
+| censored samples | 0 | 0 |
+| step of one code, code 1 to 7 (mV) | 37.0 | 35.8 |
+| smallest step, code 0 to 1 (mV) | 24.8 | 21.2 |
+| step of one code over 3 sigma | 0.73 | 0.59 |
+| guard, two units (mV) | 75.2 | 70.8 |
+
+Lowest code at which each sample is written:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 to 7 |
+|---|---|---|---|---|---|---|
+| slow_cold | 19 | 55 | 25 | 1 | 0 | 0 |
+| sf_cold | 9 | 20 | 61 | 9 | 1 | 0 |
+
+One code step is well short of three sigma of the spread at both corners, so the lowest passing code of word 31 plus one does not carry every cell. The hardest cell of word 31 needs at least the mean boost in all but 1 of 256 macros, so the locked code gives at least the mean plus the smallest code step, wherever the mean falls against the steps. The guard must cover the rest of three sigma:
+
+| Figure | slow_cold | sf_cold |
+|---|---|---|
+| guard needed, 3 sigma minus the smallest step (mV) | 26.0 | 39.1 |
+| guard margin (mV) | 49.1 | 31.7 |
+| upper 95 % bound of sigma (mV) | 19.7 | 23.4 |
+| guard needed at that bound (mV) | 34.3 | 48.8 |
+| guard margin at that bound (mV) | 40.9 | 21.9 |
+| code locked for this run's mean cell | 2 | 3 |
+| that code's step minus mean plus 3 sigma, without the guard (mV) | -3.9 | 3.0 |
+| the same with the guard (mV) | 71.3 | 73.8 |
+
+With one guard unit, the first sizing, sf_cold kept 2.3 mV over the three-sigma cell and fell short at the upper bound of sigma, so the guard is two units. The second unit also adds capacitance to the rail, which lowered every code step by about 3 mV.
+
+The kit's PSP model stopped one run, sf_cold seed 63, with "timestep too small" in its last trial. The script repeats such a run with a 2 ns maximum step instead of 5 ns, and seed 63 then ran through. In that stopped run the trial before the stop had given the wrong result at 30 mV, so a stopped run is thrown away whole. The first ten seeds at both corners gave the same boost at both steps.
+
+The study leaves out the end of the write on the replica write cell of doolim_timing. The write phase is a fixed 0.3 us, while the macro ends it a few gate delays after a nominal replica cell has flipped at the locked code, which can be shorter. It also leaves out the booster, whose output is a source through 1 kohm here. Neither has been run with mismatch.

@@ -26,9 +26,9 @@ MPK1 of the row driver is off in every row during the write phase, not only in t
 
 ## Boost lost to the rising WWL
 
-The first booster bench raised BOOST 50 ns after WRPH_N. At slow_cold the selected WWL was still charging from the rail when the switch opened, and code 1 gave 12.4 mV against about 40 mV a unit. The bench now raises BOOST once the replica WWL is up, as doolim_timing does, and code 1 gives 28.4 mV at slow_cold.
+The first booster bench raised BOOST 50 ns after WRPH_N. At slow_cold the selected WWL was still charging from the rail when the switch opened, and code 1 gave 12.4 mV against about 40 mV a unit. The bench now raises BOOST once the replica WWL is up, as doolim_timing does, and code 1 gives 28.4 mV at slow_cold (25.1 mV since the guard grew to two units).
 
-Code 1 still gives 12.8 mV at typical, 5.8 mV at fs_hot and -3.0 mV at fast_hot, where code 2 gives 42.0 mV (`make booster`). The replica row that times BOOST sits on VBOOST, while the selected row charges its WWL through MRB, so BOOST rises while the real WWL is still drawing on the rail, and that charge comes out of the kick. A wider MRB would leak in fifteen idle rows through every boost. The loss is the same at every code, so calibration sees code 1 as adding nothing at fast_hot and picks the next code. Timing BOOST from a replica row behind its own row-rail switch would remove it, which is a change to doolim_timing and is listed.
+Code 1 still gives 10.6 mV at typical, 4.4 mV at fs_hot and -4.2 mV at fast_hot, where code 2 gives 37.8 mV (`make booster`). The replica row that times BOOST sits on VBOOST, while the selected row charges its WWL through MRB, so BOOST rises while the real WWL is still drawing on the rail, and that charge comes out of the kick. A wider MRB would leak in fifteen idle rows through every boost. The loss is the same at every code, so calibration sees code 1 as adding nothing at fast_hot and picks the next code. Timing BOOST from a replica row behind its own row-rail switch would remove it, which is a change to doolim_timing and is listed.
 
 ## Logic clocked twice a cycle in the macro bench
 
@@ -73,3 +73,8 @@ ngspice sets trtol to 1 in any deck with XSPICE devices, which the rest of the b
 ## NaN from the PSP gate current
 
 The NaN that stops the transient runs is not Newton overshoot. The last accepted time point before the failure is finite and well inside the rails, yet every retry from it fails down to a step of 1e-19 s, with the first NaN on a gate input node (`clk` in the fast_hot run). The failure at the first falling edge at fast_hot reproduced in about a minute without any XSPICE device, and it did not depend on the adc_bridge, KLU or gmin. It went away with trapezoidal or first-order integration, a 10 ns maximum step or 30 fF of cshunt, but trapezoidal integration failed at every corner in longer runs. In a copy of the kit models with the PSP gate current switched off (`swigate = 0`) the same repro passed, and two full-speed runs (trtol 7) that had stopped at 20 us and 15 us ran through 60 us. The kit's models are used unchanged in every bench, so the runs keep cshunt and a moderate trtol, and fast_hot still stops at its first falling edge.
+
+## Guard of one unit too thin at sf_cold
+
+The write_margin study (100 samples, `make write_margin`) gave a spread of the boost that a write needs of 16.9 mV sigma at slow_cold and 20.1 mV at sf_cold, against about 37 mV a code, so one code step is only 0.73 and 0.59 of three sigma. Calibration locks one code above the hardest cell of word 31, which leaves the mean cell plus the smallest step, 21 to 25 mV from code 0 to code 1, for a cell elsewhere. A guard of one unit (38.5 mV at sf_cold) carried the three-sigma cell with 2.3 mV to spare and fell short at the upper 95 % bound of sigma (23.4 mV). The guard is now two units, kicked on every write except to word 31, and its margin over the three-sigma cell is 49.1 mV at slow_cold and 31.7 mV at sf_cold.
+
