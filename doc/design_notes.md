@@ -18,7 +18,7 @@ The first run of that version still gave 20.3 mV of droop at code 7, fast_hot (`
 
 In the first write_margin run at slow_cold two samples of 54 (seeds 27 and 36) were not written even with 300 mV of boost, in either direction. The rail of their row never left VDD. Its level shifter pulled X down through two stacked NMOS of L = 0.13 um, which took 119 ns on nominal devices at slow_cold and far longer with mismatch, and the study raised the rail about 150 ns after WL. A boost that arrives while X is still high turns MPX on, because WL is then below the rail, and X goes back up.
 
-The X pull-down is now a stack of three NMOS of L = 0.18 um (31 ns on nominal devices), MRB is 0.5 by 0.5 um instead of 1 by 1 um, and MRD is half as wide, so Y rises 75 ns after WL instead of 294 ns. The idle rows' leakage from a 0.87 V rail at fast_hot rose from 0.21 to 0.26 nA a row, and the droop at code 7, fast_hot, from 14.5 to 16.0 mV. The study now starts the write phase 0.4 us after WL, as the access budget allows, and both seeds are written with 13 mV and 24 mV of boost.
+The X pull-down is now a stack of three NMOS of L = 0.18 um (31 ns on nominal devices), MRB is 0.5 by 0.5 um instead of 1 by 1 um, and MRD is half as wide, so Y rises 75 ns after WL instead of 294 ns. The idle rows' leakage from a 0.87 V rail at fast_hot rose from 0.21 to 0.26 nA a row, and the droop at code 7, fast_hot, from 14.5 to 16.0 mV. The study now starts the write phase 0.4 us after WL, as the access budget allows, and in the recorded study every sample is written, seeds 27 and 36 with 30.0 and 24.4 mV. The draws of a seed moved with the netlist, so these are not the same cells as before.
 
 ## WLB of idle rows floating in the write phase
 
