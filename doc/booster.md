@@ -71,7 +71,7 @@ Every PMOS of the row driver has its source on VROW. Those whose gates swing onl
 | MPL, WL pull-up | 2 / 0.5 | L = 0.5 leaks least for its drive |
 | MPH, WLB keeper | 0.15 / 1 | loses easily to the WLB pull-down of the selected row |
 
-The bank was sized when all sixteen rows sat on VBOOST. With one row on the rail a unit gives about 36 mV at 0.45 V, so code 7 gives 220 to 247 mV against the 150 mV that the plan asks for at 0.45 V. The bank is kept at that size, because the step of one code must exceed three sigma of the cell-to-cell spread (see below), and the spare range covers a later move toward low supply and cold.
+The bank was sized when all sixteen rows sat on VBOOST. With one row on the rail a unit gives about 36 mV at 0.45 V, so code 7 gives 220 to 247 mV against a target of 150 mV at 0.45 V. The bank is kept at that size, because a smaller bank would shrink the step of one code, which is already short of three sigma of the cell-to-cell spread (see below), and because the spare range covers a later move toward low supply and cold.
 
 ## Boost guard
 
