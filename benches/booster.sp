@@ -102,7 +102,6 @@ Xcell13 bl13 blb13 wl15 wwl15 vdda 0 doolim_bitcell
 Xcell14 bl14 blb14 wl15 wwl15 vdda 0 doolim_bitcell
 Xcell15 bl15 blb15 wl15 wwl15 vdda 0 doolim_bitcell
 
-
 Cbl0 bl0 0 10f
 Cblb0 blb0 0 10f
 Cbl1 bl1 0 10f
