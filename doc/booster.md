@@ -169,8 +169,8 @@ The same deck as the `booster` bench of signoff, run on 2026-12-25 with `signoff
 
 | Corner | droop_mv_code7 (mV) | step_mv_code7 (mV) |
 |---|---|---|
-| typical | 1.56 | 270.3 |
-| fast_hot | 16.0 | 267.8 |
+| typical | 1.44 | 247.9 |
+| fast_hot | 14.7 | 246.5 |
 
 signoff adds its own options (`method=gear trtol=0.3`) to the deck, so its figures differ slightly from those of `make booster`.
 
