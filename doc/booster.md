@@ -176,7 +176,7 @@ signoff adds its own options (`method=gear trtol=0.3`) to the deck, so its figur
 
 ## Macro run
 
-The whole macro at typical (`signoff sim signoff/doolim.toml macro --corner typical --out /work/exp/booster_run`, 2026-12-25) stopped with "timestep too small" at 14.01 us, 9 ns after the second falling edge of the clock after reset, so it shows neither a boosted write nor a read. Its run at 0.40 V stopped the same way at 14.48 us. The same run of an export of the main branch at commit 526f84d stopped at 14.26 us at typical and at 17 ns at 0.40 V, so the stop is not caused by the row rails or the guard. It is the failure described in the design notes under NaN from the PSP gate current. The run had one guard unit, and the macro was not run again after the second was added.
+The whole macro at typical (`signoff sim signoff/doolim.toml macro --corner typical`, 2026-12-25) stopped with "timestep too small" 9 ns after the falling clock edge at 14 us, while the precharge of the first calibration write starts and before any wordline rises, so it shows neither a boosted write nor a read. That write is at code 0 to word 31, so neither the bank nor the guard is kicked in it. The run stopped at the same point before and after main (commit 6e3e5e7, without cshunt) was merged in (`--out /work/exp/booster_run` and `/work/exp/booster_run_merged`). An export of main at commit 526f84d stopped in the same access at 14.26 us. The stop depends on the step sequence (design notes, NaN without cshunt), so the difference in time shows nothing about the row rails either way. The runs before the merge had one guard unit.
 
 ## Write margin
 
