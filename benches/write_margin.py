@@ -264,6 +264,7 @@ def summary(corner, rows, steps, guard):
     for code in range(8):
         figure(f"{corner}_lowest_code{code}", codes.count(code))
     figure(f"{corner}_lowest_code_none", codes.count(None))
+
     # Calibration on word 31 locks one code above its hardest cell, which needs at least the mean
     # for all but 1 in 256 macros. Wherever the mean falls against the steps, the lock then gives
     # the mean plus the smallest step of one code, and the guard must cover the rest of 3 sigma.
