@@ -172,7 +172,7 @@ The same deck as the `booster` bench of signoff, run on 2026-12-25 with `signoff
 | typical | 1.44 | 247.9 |
 | fast_hot | 14.7 | 246.5 |
 
-signoff adds its own options (`method=gear trtol=0.3`) to the deck, so its figures differ slightly from those of `make booster`.
+Both runs gave the same figures again after main (commit 6e3e5e7) was merged in. signoff adds its own options (`method=gear trtol=0.3`) to the deck, so its figures differ slightly from those of `make booster`.
 
 ## Macro run
 
