@@ -242,13 +242,18 @@ run that covers it. Where that run does not reach its figure, the row is on the 
    * - F5
      - A weak cell elsewhere in the array fails its writes at the locked code.
      - high
-     - boost_guard, sized from the write_margin study (``doc/booster.md``).
-     - write_margin study.
+     - boost_guard: two more bank units kicked in every write outside word 31, sized from
+       the write_margin study, so that the three-sigma cell is written at the locked code
+       (``doc/booster.md``).
+     - write_margin study (``make write_margin``). One code step is still less than three
+       sigma of the spread (``booster_code_step_spread`` pending).
    * - F6
      - Row-driver PMOS on VBOOST with gates at VDD, and every WWL on the boosted rail.
      - medium
-     - Only the selected row's drivers are on VBOOST, with their PMOS gates driven to VBOOST.
-     - ``make booster`` (``doc/booster.md``).
+     - Only the selected row's drivers are on VBOOST (``doolim_rowrail``), with their PMOS
+       gates driven to VBOOST.
+     - ``make booster`` and the booster rows of ``signoff/doolim.toml``: 14.8 mV of droop at
+       code 7 at fast_hot (``doc/booster.md``).
    * - F7
      - The leakage bench had no mismatch.
      - medium
