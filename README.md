@@ -77,17 +77,17 @@ After reset the logic writes a checkerboard to word 31, reads it back, then does
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icarus Verilog support, xschem, Yosys, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges the figures against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`).
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icarus Verilog support, xschem, Yosys, KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges the figures against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`).
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves into `build/`, compiles the logic for d_cosim and synthesises it to the kit's standard cells |
+| `make` | Netlists the xschem leaves into `build/`, compiles the logic for d_cosim, synthesises it to the kit's standard cells, draws the column and runs the project's rule scripts on it |
 | `make test` | Runs the tests of the measurement scripts and the logic |
-| `make check` | Runs `signoff run signoff/doolim.toml`, every bench at every corner of its rows |
+| `make check` | Runs `signoff run` on `signoff/doolim.toml` (every bench at every corner of its rows) and on `signoff/doolim_column.toml` (the drawn column) |
 | `make booster` | Booster steps and droop at the five corners (`doc/booster.md`) |
 | `make write_margin` | Boost that a write needs over 100 mismatch samples at slow_cold and sf_cold (`doc/booster.md`) |
 
-`.ci/run` installs what it needs and runs `make`, `make test` and `make check` in that order.
+`.ci/run` installs what it needs and runs `make` and `make test`, then `signoff run` on every configuration in `signoff/` (the `*.limits.toml` files are included by them). The crossing runs (`doc/crossings.md`) and the mismatch studies (`doc/studies.md`) run outside CI.
 
 ## Files
 
