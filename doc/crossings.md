@@ -21,9 +21,12 @@ The runs below were made on 2026-12-25 with the commands named in each row. The 
 | Bitcell, `snm` (100 samples, 0.45 V) | hold SNM, least sample (mV) | 153.4 | 153.4 | 159.1 | 50 as mean minus 3 sigma, worst 151.7 at fast_hot_045 |
 | Bitcell, `snm` (100 samples, 0.45 V) | read-state margin, least sample (mV) | -31.1 | -31.1 | 62.9 | none |
 | Sense amplifier, `offset` (50 samples) | offset sigma (mV) | 9.91 | 9.90 | 9.62 | 15 |
+| Booster, `booster` | step at code 7 (mV) | 205.2 | 268.0 | 232.7 | 150 at 0.45 V (project row) |
+| Booster, `booster` | droop at code 7 (mV) | 13.8 | 13.0 | 0.5 | 20 (project row) |
+| Booster, `booster` | step at code 1 (mV) | -1.4 | 2.2 | 22.1 | none |
 
-At fast_cap_wcs the snm bench runs at 0.45 V like every hold_snm run, so it equals fast_hot_045: the bitcell has no passive device. The read-state margin is negative at the fast corners, as at fast_hot (finding F12, `doc/studies.md`). No block stopped working or missed a limit at these crossings.
+At fast_cap_wcs the snm bench runs at 0.45 V like every hold_snm run, so it equals fast_hot_045: the bitcell has no passive device. The read-state margin is negative at the fast corners, as at fast_hot (finding F12, `doc/studies.md`). No block stopped working or missed a limit at these crossings. Code 1 adds nothing at the fast crossings, as at fast_hot (`boost_code1_fast_hot` on the pending list).
 
 ## Not run
 
-The timing, decoder, I/O and calibration blocks have no bench of their own. They are simulated only in the macro bench, which stops with NaN at every corner without cshunt (`doc/design_notes.md`, NaN without cshunt), so they were not taken to the crossings. The booster's row is added below once its bench has run there.
+The timing, decoder, I/O and calibration blocks have no bench of their own. They are simulated only in the macro bench, which stops with NaN at every corner without cshunt (`doc/design_notes.md`, NaN without cshunt), so they were not taken to the crossings.
