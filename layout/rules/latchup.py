@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+from gds import top_cell
+
 # Layers (GDS layer, datatype), from the kit's layer table
 # $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 ACTIV = (1, 0)
@@ -25,16 +27,7 @@ def fail(message):
 
 def load(path, top_name):
     """The merged layers of the one top cell (or the named one) of a GDS."""
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"can't read {path}: {error}")
-    tops = [cell for cell in layout.top_cells() if top_name in (None, cell.name)]
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in layout.top_cells()) or "none"
-        fail(f"{path} needs exactly one top cell{f' named {top_name}' if top_name else ''}; it has {names}")
-    top = tops[0]
+    layout, top = top_cell(path, top_name, fail)
 
     def region(spec):
         return db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()

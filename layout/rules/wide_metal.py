@@ -6,6 +6,8 @@ import sys
 
 import klayout.db as db
 
+from gds import top_cell
+
 # Metal drawing layers (GDS layer, datatype), from the kit's layer map
 # $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 METALS = {
@@ -36,16 +38,7 @@ def fail(message):
 
 
 def load(path, top_name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"can't read {path}: {error}")
-    tops = [cell for cell in layout.top_cells() if top_name in (None, cell.name)]
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in layout.top_cells()) or "none"
-        fail(f"{path} needs exactly one top cell{f' named {top_name}' if top_name else ''}; it has {names}")
-    return layout, tops[0]
+    return top_cell(path, top_name, fail)
 
 
 def violations(layout, metal, width, run, space):
