@@ -14,7 +14,11 @@ import numpy as np
 ROWS = 16
 COLUMNS = 16
 TARGET = 1e-3
-BITLINE_BUDGET_US = 0.79
+
+# Read access target at slow_cold, less the precharge, decoder and latch-and-output budgets
+ACCESS_TARGET_US = 1.2
+OTHER_STEPS_US = 0.25 + 0.15 + 0.2
+BITLINE_BUDGET_US = ACCESS_TARGET_US - OTHER_STEPS_US
 OFFSET_SPAN = 8.0
 TIME_SPAN = 6.0
 POINTS = 801
@@ -377,30 +381,39 @@ def corner_report(corner, setting, offset_values):
     return cells, offset
 
 
-def sweep_report(corner, cells, offset, root):
+def sweep_report(corner, cells, offset, roots):
     print(f"\n### Replica sweep at {corner}\n")
+    print(f"WL to SAE may take at most {BITLINE_BUDGET_US * 1e3:.0f} ns for a read access of {ACCESS_TARGET_US} us.\n")
     print("| cap_cmim side (um) | stacks | samples (failed) | WL to SAE nominal (ns) | mean (ns) | sigma (ns) "
           "| nominal difference at SAE (mV) | misreading macros, lognormal | normal | meets both |")
     print("|---|---|---|---|---|---|---|---|---|---|")
-    settings = [Setting(corner, at, paths) for at, paths in folders(root, corner).items()]
+    settings = [Setting(corner, at, paths) for root in roots for at, paths in folders(root, corner).items()]
     best = None
+    closest = None
     for setting in sorted(settings, key=lambda item: (item.stacks, item.crbl_um)):
         progress(f"read_yield: integrating {corner}{setting.at}")
         replica = fit(setting.replica_times(), f"{corner}{setting.at} WL to SAE")
         fractions = {method: misread_fraction(cells, offset, replica, method) for method in ("lognormal", "normal")}
         nominal = setting.nominal_time()
-        meets = fractions["lognormal"] <= TARGET and nominal <= BITLINE_BUDGET_US * 1e3
+        in_time = nominal <= BITLINE_BUDGET_US * 1e3
+        meets = in_time and fractions["lognormal"] <= TARGET
         if meets and (best is None or nominal < best[0]):
             best = (nominal, setting, fractions["lognormal"])
+        if in_time and (closest is None or fractions["lognormal"] < closest[2]):
+            closest = (nominal, setting, fractions["lognormal"])
         print(f"| {setting.crbl_um} | {setting.stacks} | {len(setting.samples) + len(setting.failed)} "
               f"({len(setting.failed)}) | {nominal:.1f} | {replica[0]:.1f} | {replica[1]:.2f} "
               f"| {setting.nominal_swing():.1f} | {fractions['lognormal']:.3g} | {fractions['normal']:.3g} "
               f"| {'yes' if meets else 'no'} |")
-    if best is None:
-        print(f"\nNo setting meets both {TARGET:g} and {BITLINE_BUDGET_US} us.")
-    else:
+    if best is not None:
         print(f"\nFastest setting that meets both: cap_cmim {best[1].crbl_um} um, {best[1].stacks} stacks, "
               f"{best[0]:.1f} ns, {best[2]:.3g} of macros")
+    elif closest is not None:
+        print(f"\nNo setting meets both {TARGET:g} and {BITLINE_BUDGET_US * 1e3:.0f} ns. The lowest misread fraction "
+              f"in time is cap_cmim {closest[1].crbl_um} um, {closest[1].stacks} stacks, {closest[0]:.1f} ns, "
+              f"{closest[2]:.3g} of macros")
+    else:
+        print(f"\nNo setting fires SAE within {BITLINE_BUDGET_US * 1e3:.0f} ns.")
 
 
 def main(arguments):
@@ -408,7 +421,7 @@ def main(arguments):
     parser.add_argument("--column", required=True, help="run folders of the column_read bench")
     parser.add_argument("--offset", required=True, help="run folders of the offset bench")
     parser.add_argument("--corner", action="append", required=True)
-    parser.add_argument("--sweep", help="run folders of a replica sweep at the first corner")
+    parser.add_argument("--sweep", action="append", help="run folders of a replica sweep at the first corner")
     options = parser.parse_args(arguments)
 
     results = {}
