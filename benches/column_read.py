@@ -20,9 +20,10 @@ RBL_PRECHARGES = 10
 SETTLE_US = 0.25
 ACCESS_US = 0.30
 ACCESS_LENGTH_US = 2.0
-OPEN_LENGTH_US = 1.8
+OPEN_LENGTH_US = 1.5
 GRID_LENGTH_NS = 1200.0
 GRID_NS = 5.0
+STEP_NS = 10.0
 RECORD = "column_read.json"
 
 # Replica settings, from the environment so that a sweep can set them
@@ -157,7 +158,7 @@ def deck(header, netlist, vdd, value, crbl_um, stacks, mode, length_us=ACCESS_LE
     inside = " ".join(f"v(xcol.xcell15.{node})" for node in cell_nodes)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {saved} {inside}",
-              f"tran 5n {end_us:g}u uic"]
+              f"tran {STEP_NS:g}n {end_us:g}u uic"]
     lines += [f"let {node}15 = v(xcol.xcell15.{node})" for node in cell_nodes]
     lines += [f"wrdata waves.txt {' '.join(PROBES + [f'{node}15' for node in cell_nodes])}",
               ".endc", ".end", ""]

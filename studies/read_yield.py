@@ -14,6 +14,7 @@ import numpy as np
 ROWS = 16
 COLUMNS = 16
 TARGET = 1e-3
+MINIMUM_SWING_MV = 100.0
 
 # Read access target at slow_cold, less the precharge, decoder and latch-and-output budgets
 ACCESS_TARGET_US = 1.2
@@ -383,37 +384,40 @@ def corner_report(corner, setting, offset_values):
 
 def sweep_report(corner, cells, offset, roots):
     print(f"\n### Replica sweep at {corner}\n")
-    print(f"WL to SAE may take at most {BITLINE_BUDGET_US * 1e3:.0f} ns for a read access of {ACCESS_TARGET_US} us.\n")
+    print(f"A setting meets the read-yield rule when at most {TARGET:g} of macros hold a bit that misreads and the "
+          f"nominal bitline difference at SAE is at least {MINIMUM_SWING_MV:g} mV. WL to SAE fits the access "
+          f"target of {ACCESS_TARGET_US} us when it is at most {BITLINE_BUDGET_US * 1e3:.0f} ns.\n")
     print("| cap_cmim side (um) | stacks | samples (failed) | WL to SAE nominal (ns) | mean (ns) | sigma (ns) "
-          "| nominal difference at SAE (mV) | misreading macros, lognormal | normal | meets both |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+          "| nominal difference at SAE (mV) | misreading macros, lognormal | normal | meets the rule | fits the access |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     settings = [Setting(corner, at, paths) for root in roots for at, paths in folders(root, corner).items()]
     best = None
-    closest = None
+    lowest = None
     for setting in sorted(settings, key=lambda item: (item.stacks, item.crbl_um)):
         progress(f"read_yield: integrating {corner}{setting.at}")
         replica = fit(setting.replica_times(), f"{corner}{setting.at} WL to SAE")
         fractions = {method: misread_fraction(cells, offset, replica, method) for method in ("lognormal", "normal")}
         nominal = setting.nominal_time()
+        swing = setting.nominal_swing()
         in_time = nominal <= BITLINE_BUDGET_US * 1e3
-        meets = in_time and fractions["lognormal"] <= TARGET
+        meets = fractions["lognormal"] <= TARGET and swing >= MINIMUM_SWING_MV
         if meets and (best is None or nominal < best[0]):
-            best = (nominal, setting, fractions["lognormal"])
-        if in_time and (closest is None or fractions["lognormal"] < closest[2]):
-            closest = (nominal, setting, fractions["lognormal"])
+            best = (nominal, setting, fractions["lognormal"], in_time)
+        if lowest is None or fractions["lognormal"] < lowest[2]:
+            lowest = (nominal, setting, fractions["lognormal"], in_time)
         print(f"| {setting.crbl_um} | {setting.stacks} | {len(setting.samples) + len(setting.failed)} "
               f"({len(setting.failed)}) | {nominal:.1f} | {replica[0]:.1f} | {replica[1]:.2f} "
-              f"| {setting.nominal_swing():.1f} | {fractions['lognormal']:.3g} | {fractions['normal']:.3g} "
-              f"| {'yes' if meets else 'no'} |")
+              f"| {swing:.1f} | {fractions['lognormal']:.3g} | {fractions['normal']:.3g} "
+              f"| {'yes' if meets else 'no'} | {'yes' if in_time else 'no'} |")
     if best is not None:
-        print(f"\nFastest setting that meets both: cap_cmim {best[1].crbl_um} um, {best[1].stacks} stacks, "
-              f"{best[0]:.1f} ns, {best[2]:.3g} of macros")
-    elif closest is not None:
-        print(f"\nNo setting meets both {TARGET:g} and {BITLINE_BUDGET_US * 1e3:.0f} ns. The lowest misread fraction "
-              f"in time is cap_cmim {closest[1].crbl_um} um, {closest[1].stacks} stacks, {closest[0]:.1f} ns, "
-              f"{closest[2]:.3g} of macros")
+        nominal, setting, fraction, in_time = best
+        print(f"\nFastest setting that meets the rule: cap_cmim {setting.crbl_um} um, {setting.stacks} stacks, "
+              f"{nominal:.1f} ns, {fraction:.3g} of macros, "
+              + ("within" if in_time else "over") + f" the {BITLINE_BUDGET_US * 1e3:.0f} ns bitline budget")
     else:
-        print(f"\nNo setting fires SAE within {BITLINE_BUDGET_US * 1e3:.0f} ns.")
+        nominal, setting, fraction, in_time = lowest
+        print(f"\nNo setting meets the rule. The lowest misread fraction is at cap_cmim {setting.crbl_um} um, "
+              f"{setting.stacks} stacks, {nominal:.1f} ns, {fraction:.3g} of macros")
 
 
 def main(arguments):

@@ -244,49 +244,82 @@ def test_missing_nominal_fails(tmp_path):
 
 # Replica sweep
 def write_sweep(root, settings):
-    """Replica-only runs, stored 0 sense pass alone, one folder a setting named as signoff sim names it."""
+    """Replica-only runs, stored 0 sense pass alone, one folder a setting named as signoff sim names it.
+
+    settings: (cap_cmim side, nominal WL to SAE in ns, nominal difference at SAE in mV)
+    """
     folder = root / "sweep"
-    for crbl_um, sae_ns in settings:
+    for crbl_um, sae_ns, swing in settings:
         at = f"_crbl_um_{crbl_um:.1f}_replica_only_1.0_stacks_4.0"
         for sample in [None, 1, 2, 3, 4]:
             time = sae_ns if sample is None else sae_ns + (-2.0, 2.0)[sample % 2]
             entry = {"corner": "slow_cold", "crbl_um": crbl_um, "stacks": 4, "replica_only": True,
                      "grid_ns": GRID_NS, "status": "ok",
-                     "values": {"0": {"sense": sense(0.5, time, 0.0, 0)}}}
+                     "values": {"0": {"sense": sense(0.5, time, swing, 0)}}}
             path = folder / (f"slow_cold{at}" if sample is None else f"slow_cold{at}_sample_{sample}")
             path.mkdir(parents=True)
             (path / "column_read.json").write_text(json.dumps(entry))
     return folder
 
 
+def sweep_row(stdout, crbl_um):
+    return next(line for line in stdout.splitlines() if line.startswith(f"| {crbl_um} | 4 | 4 (0) |"))
+
+
 @pytest.mark.parametrize("sizes", [(7.0, 9.0), (9.0, 7.0)])
 def test_sweep_picks_fastest_in_time(tmp_path, sizes):
-    # With a 30 mV offset and a lognormal sigma of 0.3 about 0.25 mV/ns, 300 ns misses the target,
-    # 500 and 550 ns meet it, and 700 ns is past the 600 ns bitline budget
+    # With a 30 mV offset and a lognormal sigma of 0.3 about 0.25 mV/ns, 300 ns misses the target
+    # and 500, 550 and 700 ns meet it; 700 ns is past the 600 ns bitline budget
     column = write_column(tmp_path, samples(lognormal_slopes(0.25, 0.3)))
     offset = write_offsets(tmp_path, [30.0] * 10)
     assert exact(30.0, 75.0, 0.3) > 1e-3 > exact(30.0, 125.0, 0.3)
-    sweep = write_sweep(tmp_path, [(5.0, 300.0), (sizes[0], 500.0), (sizes[1], 550.0), (11.0, 700.0)])
+    sweep = write_sweep(tmp_path, [(5.0, 300.0, 75.0), (sizes[0], 500.0, 125.0), (sizes[1], 550.0, 137.5),
+                                   (11.0, 700.0, 175.0)])
     result, _ = run_yield(column, offset, "--sweep", str(sweep))
     assert result.returncode == 0, result.stderr
-    assert f"Fastest setting that meets both: cap_cmim {sizes[0]} um, 4 stacks, 500.0 ns" in result.stdout
-    late = next(line for line in result.stdout.splitlines() if line.startswith("| 11.0 | 4 | 4 (0) | 700.0 |"))
-    assert late.endswith("| no |")
+    assert f"Fastest setting that meets the rule: cap_cmim {sizes[0]} um, 4 stacks, 500.0 ns" in result.stdout
+    assert "within the 600 ns bitline budget" in result.stdout
+    assert sweep_row(result.stdout, 5.0).endswith("| no | yes |")
+    assert sweep_row(result.stdout, 11.0).endswith("| yes | no |")
 
 
-def test_sweep_without_a_setting_in_time(tmp_path):
+def test_sweep_needs_100_mv_nominal(tmp_path):
+    # A 5 mV offset makes 300 ns safe enough, but its nominal bitline has swung only 75 mV
+    column = write_column(tmp_path, samples(lognormal_slopes(0.25, 0.3)))
+    offset = write_offsets(tmp_path, [5.0] * 10)
+    assert exact(5.0, 75.0, 0.3) < 1e-6
+    sweep = write_sweep(tmp_path, [(5.0, 300.0, 75.0), (8.0, 500.0, 125.0)])
+    result, _ = run_yield(column, offset, "--sweep", str(sweep))
+    assert result.returncode == 0, result.stderr
+    assert sweep_row(result.stdout, 5.0).endswith("| no | yes |")
+    assert "Fastest setting that meets the rule: cap_cmim 8.0 um, 4 stacks, 500.0 ns" in result.stdout
+
+
+def test_sweep_setting_over_budget(tmp_path):
     column = write_column(tmp_path, samples(lognormal_slopes(0.25, 0.3)))
     offset = write_offsets(tmp_path, [30.0] * 10)
-    sweep = write_sweep(tmp_path, [(5.0, 300.0), (11.0, 700.0)])
+    sweep = write_sweep(tmp_path, [(5.0, 300.0, 75.0), (11.0, 700.0, 175.0)])
     result, _ = run_yield(column, offset, "--sweep", str(sweep))
     assert result.returncode == 0, result.stderr
-    assert "No setting meets both 0.001 and 600 ns. The lowest misread fraction in time is cap_cmim 5.0 um" \
+    assert "Fastest setting that meets the rule: cap_cmim 11.0 um, 4 stacks, 700.0 ns" in result.stdout
+    assert "over the 600 ns bitline budget" in result.stdout
+
+
+def test_sweep_without_a_setting_that_meets(tmp_path):
+    # At 350 ns the median difference is 87.5 mV, so about 4 % of macros misread
+    column = write_column(tmp_path, samples(lognormal_slopes(0.25, 0.3)))
+    offset = write_offsets(tmp_path, [30.0] * 10)
+    assert exact(30.0, 87.5, 0.3) > 1e-2
+    sweep = write_sweep(tmp_path, [(5.0, 300.0, 75.0), (6.0, 350.0, 87.5)])
+    result, _ = run_yield(column, offset, "--sweep", str(sweep))
+    assert result.returncode == 0, result.stderr
+    assert "No setting meets the rule. The lowest misread fraction is at cap_cmim 6.0 um, 4 stacks, 350.0 ns" \
         in result.stdout
 
 
 def test_sweep_without_nominal_fails(tmp_path):
     column = write_column(tmp_path, samples(lognormal_slopes(0.25, 0.3)))
-    sweep = write_sweep(tmp_path, [(7.0, 500.0)])
+    sweep = write_sweep(tmp_path, [(7.0, 500.0, 125.0)])
     for path in sweep.iterdir():
         if "sample" not in path.name:
             (path / "column_read.json").unlink()
