@@ -60,3 +60,16 @@ replica_sweep: $(STUDY_OUT)/offset.done $(STUDY_OUT)/column_$(COLUMN_CRBL_UM)um.
 	  --sweep $(STUDY_OUT)/replica_sweep/spec/column_read > $(STUDY_OUT)/replica_sweep.part
 	@mv $(STUDY_OUT)/replica_sweep.part $(STUDY_OUT)/replica_sweep.txt
 	@cat $(STUDY_OUT)/replica_sweep.txt
+
+# Macro standby leakage at fast_hot, nominal and mismatch samples
+leakage_mismatch: studies/leakage_mismatch.toml benches/leakage.py $(CELL_NETLISTS)
+	$(call study_sim,leakage_mismatch,studies/leakage_mismatch.toml leakage --corner fast_hot \
+	  --samples $(LEAKAGE_SAMPLES))
+	@grep -E '^leakage ' $(STUDY_OUT)/leakage_mismatch.log
+
+# Stored 0 over the longest read state, and the static margin of the read state
+read_drift: studies/read_drift.toml benches/read_drift.py $(COLUMN_DEPENDS)
+	$(call study_sim,read_drift,studies/read_drift.toml read_drift --corner fast_hot$(,)fs_hot \
+	  --samples $(DRIFT_SAMPLES))
+	$(call study_sim,read_margin,studies/read_drift.toml snm --samples 100)
+	@grep -E '^(read_drift|snm) ' $(STUDY_OUT)/read_drift.log $(STUDY_OUT)/read_margin.log
