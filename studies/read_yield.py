@@ -60,6 +60,14 @@ def fit(values, label):
     return float(values.mean()), float(values.std(ddof=1))
 
 
+def replica_fit(times, label):
+    """Mean and sigma of ln(WL to SAE), since the replica time goes as one over a lognormal current."""
+    times = np.asarray(times, dtype=float)
+    if (times <= 0).any():
+        raise YieldError(f"{label}: a time is at or below 0 ns")
+    return fit(np.log(times), label)
+
+
 # Sample records
 def split_folder(name, corner):
     """Settings and sample number of a run folder at corner, or None for another corner's folder."""
@@ -309,12 +317,13 @@ def misread_fraction(cells, offset, replica, method="lognormal"):
     """Fraction of macros holding a bit that misreads.
 
     cells: (grid, table) of the pooled bitline differences; offset: (mean, sigma) in mV, positive when
-    BL must lead; replica: (mean, sigma) of WL to SAE in ns, shared by every bit of a macro.
+    BL must lead; replica: (mean, sigma) of ln(WL to SAE in ns), shared by every bit of a macro.
     A stored 0 misreads when its difference is below minus the offset, a stored 1 when below the offset.
     The sixteen bits of a column share one sense amplifier.
     """
     offset_points, offset_weights = normal_points(*offset, OFFSET_SPAN)
-    time_points, time_weights = normal_points(*replica, TIME_SPAN)
+    log_points, time_weights = normal_points(*replica, TIME_SPAN)
+    time_points = np.exp(log_points)
     failures = []
     for time in time_points:
         values = at_time(*cells, time)
@@ -347,18 +356,21 @@ def current_sigma(cells):
 def corner_report(corner, setting, offset_values):
     offset = fit(offset_values, f"{corner} offset")
     times = setting.replica_times()
-    replica = fit(times, f"{corner} WL to SAE")
+    spread = fit(times, f"{corner} WL to SAE")
+    replica = replica_fit(times, f"{corner} WL to SAE")
     cells = setting.bitline()
     swing, sample, value = setting.worst_swing()
     reads, writebacks = setting.errors()
     progress(f"read_yield: integrating {corner}")
     fractions = {method: misread_fraction(cells, offset, replica, method) for method in ("lognormal", "normal")}
-    centre, sigma = lognormal_fit(at_time(*cells, replica[0]), f"{corner} bitline difference")
+    centre, sigma = lognormal_fit(at_time(*cells, math.exp(replica[0])), f"{corner} bitline difference")
     rows = [
         ("replica", f"{setting.stacks} stacks, cap_cmim {setting.crbl_um} um square"),
         ("samples (failed)", f"{len(setting.samples) + len(setting.failed)} ({len(setting.failed)})"),
         ("WL to SAE, nominal", f"{setting.nominal_time():.1f} ns"),
-        ("WL to SAE, mean, sigma, longest sample", f"{replica[0]:.1f} ns, {replica[1]:.2f} ns, {times.max():.1f} ns"),
+        ("WL to SAE, mean, sigma, shortest and longest sample",
+         f"{spread[0]:.1f} ns, {spread[1]:.2f} ns, {times.min():.1f} ns, {times.max():.1f} ns"),
+        ("WL to SAE, median and sigma of its logarithm", f"{math.exp(replica[0]):.1f} ns, {replica[1]:.3f}"),
         ("nominal bitline difference at SAE", f"{setting.nominal_swing():.1f} mV"),
         ("worst sample's bitline difference at SAE", f"{swing:.1f} mV (sample {sample}, stored {value})"),
         ("SA offset mean, sigma, mean plus three sigma",
@@ -366,7 +378,7 @@ def corner_report(corner, setting, offset_values):
          f"({len(offset_values)} samples)"),
         ("wrong reads", f"{reads} of {setting.reads()}"),
         ("wrong write-backs", f"{writebacks} of {setting.reads()}"),
-        ("difference at the mean SAE time, lognormal median and sigma",
+        ("difference at the median SAE time, lognormal median and sigma",
          f"{math.exp(centre):.1f} mV, {sigma:.3f}"),
         ("sigma of ln(read current), all samples", f"{current_sigma(cells):.3f}"),
         ("macros with a bit that misreads, lognormal fit", f"{fractions['lognormal']:.3g}"),
@@ -395,7 +407,9 @@ def sweep_report(corner, cells, offset, roots):
     lowest = None
     for setting in sorted(settings, key=lambda item: (item.stacks, item.crbl_um)):
         progress(f"read_yield: integrating {corner}{setting.at}")
-        replica = fit(setting.replica_times(), f"{corner}{setting.at} WL to SAE")
+        times = setting.replica_times()
+        spread = fit(times, f"{corner}{setting.at} WL to SAE")
+        replica = replica_fit(times, f"{corner}{setting.at} WL to SAE")
         fractions = {method: misread_fraction(cells, offset, replica, method) for method in ("lognormal", "normal")}
         nominal = setting.nominal_time()
         swing = setting.nominal_swing()
@@ -406,7 +420,7 @@ def sweep_report(corner, cells, offset, roots):
         if lowest is None or fractions["lognormal"] < lowest[2]:
             lowest = (nominal, setting, fractions["lognormal"], in_time)
         print(f"| {setting.crbl_um} | {setting.stacks} | {len(setting.samples) + len(setting.failed)} "
-              f"({len(setting.failed)}) | {nominal:.1f} | {replica[0]:.1f} | {replica[1]:.2f} "
+              f"({len(setting.failed)}) | {nominal:.1f} | {spread[0]:.1f} | {spread[1]:.2f} "
               f"| {swing:.1f} | {fractions['lognormal']:.3g} | {fractions['normal']:.3g} "
               f"| {'yes' if meets else 'no'} | {'yes' if in_time else 'no'} |")
     if best is not None:

@@ -121,19 +121,22 @@ def test_shared_offset_of_a_column(tmp_path):
 
 
 def test_replica_spread_integrated(tmp_path):
-    # Replica times of 700 and 900 ns alternate (mean 800, sigma 100.6 ns), with the fixed 30 mV offset
+    # Replica times of 700 and 900 ns alternate, integrated as a lognormal time, with the fixed 30 mV offset
     times = [700 if n % 2 else 900 for n in range(SAMPLES)]
     column = write_column(tmp_path, samples(lognormal_slopes(0.25, 0.45), times))
     offset = write_offsets(tmp_path, [30.0] * 10)
     result, figures = run_yield(column, offset)
     assert result.returncode == 0, result.stderr
-    sigma_time = float(np.std([700, 900] * (SAMPLES // 2), ddof=1))
-    times = np.linspace(800 - 6 * sigma_time, 800 + 6 * sigma_time, 4001)
-    weights = np.exp(-0.5 * ((times - 800) / sigma_time) ** 2)
+    logs = np.log([700.0, 900.0] * (SAMPLES // 2))
+    centre, sigma_log = float(logs.mean()), float(np.std(logs, ddof=1))
+    scores_time = np.linspace(-6.0, 6.0, 4001)
+    weights = np.exp(-0.5 * scores_time ** 2)
     weights /= weights.sum()
-    expected = sum(w * exact(30.0, 0.25 * t, 0.45) for w, t in zip(weights, times))
+    expected = sum(w * exact(30.0, 0.25 * math.exp(centre + sigma_log * z), 0.45)
+                   for w, z in zip(weights, scores_time))
     assert figures["misread_fraction_slow_cold"] == pytest.approx(expected, rel=0.02)
-    assert figures["misread_fraction_slow_cold"] > 1.3 * exact(30.0, 200.0, 0.45)
+    assert figures["misread_fraction_slow_cold"] > 1.3 * exact(30.0, 0.25 * math.exp(centre), 0.45)
+    assert "| WL to SAE, median and sigma of its logarithm | 793.7 ns, 0.127 |" in result.stdout
 
 
 # Worst sample, in both orders
