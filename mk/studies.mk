@@ -8,11 +8,11 @@ STUDY_SIM := signoff sim -j $(STUDY_JOBS)
 
 # Replica capacitor side in um (11 is the Xcrbl of doolim_timing) and the sweep around it
 COLUMN_CRBL_UM ?= 11
-REPLICA_SWEEP_UM ?= 6$(,)7$(,)8$(,)9$(,)10$(,)11$(,)13
+REPLICA_SWEEP_UM ?= 6$(,)8$(,)10$(,)11$(,)12$(,)13
 REPLICA_SWEEP_SAMPLES ?= 50
 COLUMN_DEPENDS := studies/column_read.toml benches/column_read.py benches/waves.py netlist/doolim_column.sp \
   $(CELL_NETLISTS)
-LEAKAGE_SAMPLES ?= 20
+LEAKAGE_SAMPLES ?= 5
 DRIFT_SAMPLES ?= 20
 
 .PHONY: studies column_read_mismatch replica_sweep leakage_mismatch read_drift
