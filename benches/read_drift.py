@@ -11,7 +11,7 @@ from column_read import (PROBES, SimulationError, deck, replica_setting, rise, s
 from waves import MeasureError, crossings, figure, progress, run, supply
 
 READ_STATE_US = 2.0
-ACCESS_LENGTH_US = 2.1
+ACCESS_LENGTH_US = 2.2
 CELL_NODES = ("q", "qb")
 
 
