@@ -15,6 +15,7 @@ ROWS = 16
 COLUMNS = 16
 TARGET = 1e-3
 MINIMUM_SWING_MV = 100.0
+WHAT_IF_OFFSET_MV = (6.0, 4.0)
 
 # Read access target at slow_cold, less the precharge, decoder and latch-and-output budgets
 ACCESS_TARGET_US = 1.2
@@ -390,8 +391,25 @@ def corner_report(corner, setting, offset_values):
         print(f"| {name} | {text} |")
     for sample, reason in setting.failed.items():
         print(f"\nSample {sample} failed: {reason}")
+    what_if(cells, offset, replica)
     print(f"\nmisread_fraction_{corner} = {fractions['lognormal']:.6g}")
     return cells, offset
+
+
+def what_if(cells, offset, replica):
+    """Misreading macros, lognormal fit, with the offset sigma and the replica median moved one at a time."""
+    sigmas = [offset[1]] + [sigma for sigma in WHAT_IF_OFFSET_MV if sigma < offset[1]]
+    medians = [("measured", math.exp(replica[0])), ("the bitline budget", BITLINE_BUDGET_US * 1e3)]
+    print("\nMisreading macros from the same bitline samples, lognormal fit, for other offsets and replica medians "
+          "(replica log sigma as measured, offset mean as measured):\n")
+    print("| SA offset sigma (mV) | " + " | ".join(f"SAE median {time:.0f} ns ({name})" for name, time in medians)
+          + " | measured median, replica without spread |")
+    print("|---" * (len(medians) + 2) + "|")
+    for sigma in sigmas:
+        cells_text = [f"{misread_fraction(cells, (offset[0], sigma), (math.log(time), replica[1])):.3g}"
+                      for _, time in medians]
+        fixed = misread_fraction(cells, (offset[0], sigma), (replica[0], 0.0))
+        print(f"| {sigma:.2f} | " + " | ".join(cells_text) + f" | {fixed:.3g} |")
 
 
 def sweep_report(corner, cells, offset, roots):

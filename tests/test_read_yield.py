@@ -139,6 +139,23 @@ def test_replica_spread_integrated(tmp_path):
     assert "| WL to SAE, median and sigma of its logarithm | 793.7 ns, 0.127 |" in result.stdout
 
 
+def test_what_if_table(tmp_path):
+    # The measured offset and median repeat the main figure; a smaller offset sigma misreads less
+    offsets = scores(200)
+    offsets = [score / np.std(offsets, ddof=1) * 10.0 for score in offsets]
+    column = write_column(tmp_path, samples(lognormal_slopes(0.1, 0.6)))
+    result, figures = run_yield(column, write_offsets(tmp_path, offsets))
+    assert result.returncode == 0, result.stderr
+    rows = [line.split(" | ") for line in result.stdout.splitlines() if line.startswith("| 10.00 |")
+            or line.startswith("| 6.00 |") or line.startswith("| 4.00 |")]
+    assert [row[0] for row in rows] == ["| 10.00", "| 6.00", "| 4.00"]
+    assert float(rows[0][1]) == pytest.approx(figures["misread_fraction_slow_cold"], rel=0.01)
+    measured = [float(row[1]) for row in rows]
+    assert measured[0] > measured[1] > measured[2]
+    # 600 ns is less than the 800 ns median, so it misreads more
+    assert float(rows[0][2]) > measured[0]
+
+
 # Worst sample, in both orders
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_worst_swing_taken(tmp_path, order):
