@@ -1,0 +1,93 @@
+# Mismatch studies
+
+Three parts of Doolim depend on matching that the macro bench, which runs without mismatch, cannot show. The read of a cell at slow_cold rests on the read buffer's current, the sense amplifier's offset and the time that the replica bitline gives the bitline. The standby leakage at fast_hot is a mean over 256 lognormal currents. A stored 0 in the read state (WL high, WWL low) is held only by its own charge. Each study below is a make target that runs `signoff sim` with fixed seeds (sample n is drawn with seed n), so every figure repeats exactly. The targets use at most three ngspice processes at once, one thread each, and are limited by sample counts.
+
+| Target | Bench | Samples | Wall time of the recorded run |
+|---|---|---|---|
+| `make column_read_mismatch` | `benches/column_read.py` and `benches/offset.sp` (`studies/column_read.toml`) | 100 at slow_cold and 100 at sf_cold | 4 min (offset) and 43 min (column) |
+| `make replica_sweep` | `benches/column_read.py`, replica only | 50 for each of six replica capacitors at slow_cold | SWEEP_WALL |
+| `make leakage_mismatch` | `studies/leakage_high.py` (`studies/leakage_mismatch.toml`) | LEAKAGE_SAMPLES at fast_hot | LEAKAGE_WALL |
+| `make read_drift` | `benches/read_drift.py` and `benches/snm.py` (`studies/read_drift.toml`) | 20 at fast_hot and fs_hot, 100 for the static margin at five corners | DRIFT_WALL |
+
+The column study took 43 minutes on a shared machine, over the 30 minutes that a study should take. A sample costs about 36 s of CPU (two stored values, each with a sense pass and an open pass), so 200 samples on three processes cannot be much shorter.
+
+Every figure below comes from the schematics with estimated wire loads. The run folders are in `build/studies/`, which is not committed. Each target writes its summary there too (for example `build/studies/column_read_mismatch_11um.txt`).
+
+## Column read
+
+### Testbench
+
+`benches/column_read.py` reads row 15 of one column while the other fifteen rows hold the opposite value, so their leakage works against the read. The column carries a column-level copy of the read path of `doolim_timing`:
+
+- the replica row driver and its wordline loads;
+- the replica bitline RBL with four `doolim_repread` stacks, 10 fF of wire, cap_cmim Xcrbl (11 x 11 um, as in `netlist/doolim_timing.sp`) and ten precharge devices;
+- the trip inverter, the SAE drivers of the half-selected group with the seven other sense amplifiers of that group as their load;
+- the sensed and write-phase gates.
+
+Row 15 has its own row driver with the access gates of the other fifteen columns on WL15 and WWL15. The bit I/O and the sibling column's precharge sit on the bitlines. Every device, the capacitors included, draws its own mismatch from the kit's mismatch libraries.
+
+Each sample runs both stored values, each in two passes:
+
+| Pass | What happens | What is recorded |
+|---|---|---|
+| sense | The column is half-selected by a write. SAE fires from the replica, the sense amplifier resolves, and the write phase writes its result back. | WL to SAE, the bitline difference at SAE, the value read (the pair once sensed), the cell after the access |
+| open | The same access with SAE held off | The bitline difference every 5 ns for 1200 ns after WL |
+
+A read is wrong when the pair has not split by half the supply in the direction of the stored value. A write-back is wrong when the cell holds the opposite value after the access. The sense amplifier's offset is taken from the offset bench (`benches/offset.sp`) over 100 samples at each corner, with the same seeds.
+
+### Results with the 11 um replica
+
+Run: `make column_read_mismatch`, 2026-12-25 (offset 00:56 to 01:00 UTC, column 01:05 to 01:48 UTC).
+
+| Figure | slow_cold | sf_cold |
+|---|---|---|
+| WL to SAE, nominal | 854.2 ns | 241.3 ns |
+| WL to SAE over the samples, mean and sigma | 850.8 ns, 134.9 ns | 240.9 ns, 34.8 ns |
+| WL to SAE, shortest and longest sample | 509.8 ns, 1220.2 ns | 151.7 ns, 340.2 ns |
+| Bitline difference at SAE, nominal | 269.3 mV | 292.9 mV |
+| Bitline difference at SAE, worst sample | 47.0 mV (sample 97, stored 1) | 69.4 mV (sample 5, stored 1) |
+| SA offset, mean and sigma | 0.21 mV, 8.56 mV | 0.21 mV, 8.57 mV |
+| SA offset, mean plus three sigma | 25.9 mV | 25.9 mV |
+| Wrong reads | 0 of 200 | 0 of 200 |
+| Wrong write-backs | 0 of 200 | 0 of 200 |
+| Sigma of ln(read current), from the bitline slope 50 to 150 ns after WL | 0.680 | 0.491 |
+| Macros with a bit that misreads, lognormal fit | 0.58 % | 0.035 % |
+| Macros with a bit that misreads, normal fit | 92.8 % | 58.4 % |
+
+The worst sample's difference at SAE is 1.8 times the offset's three-sigma point at slow_cold and 2.7 times at sf_cold, and none of the 400 reads or write-backs went wrong.
+
+### Misread probability
+
+`studies/read_yield.py` turns the samples into the fraction of macros that hold at least one bit that misreads. It uses three distributions, each a Gaussian fit:
+
+- the bitline difference of a cell at a given time after WL, as a Gaussian in its logarithm (a lognormal), fitted to the lower half of a normal probability plot of the 200 open-pass records (both stored values pooled);
+- the sense amplifier's offset, as a Gaussian in millivolts;
+- WL to SAE, as a Gaussian in its logarithm, because the replica time goes as one over a lognormal current.
+
+A stored 1 misreads when its difference is below the offset, a stored 0 when its difference is below minus the offset. The sixteen bits of a column share one sense amplifier, and the 256 bits of a macro share one replica, so the script integrates over the offset for each column and over the replica time for each macro. The read current in subthreshold is lognormal, and the fit to the lower half follows the weak tail that misreads. A plain Gaussian fit of the difference is printed beside it, but it is not a usable estimate: it puts a few percent of cells below zero difference, which a read cannot produce, and so it reads 93 % at slow_cold.
+
+At slow_cold the distributions imply that 0.58 % of macros hold a bit that misreads, almost six times the 0.1 % of the read-yield rule. At sf_cold it is 0.035 %. The same samples give these fractions when the offset or the replica median is moved (slow_cold, replica log sigma 0.161 as measured):
+
+| SA offset sigma | Replica median 840 ns (measured) | Replica median 600 ns (bitline budget) | 840 ns, replica without spread |
+|---|---|---|---|
+| 8.56 mV (measured) | 0.58 % | 3.7 % | 0.34 % |
+| 6 mV | 0.093 % | 0.77 % | 0.046 % |
+| 4 mV | 0.0094 % | 0.10 % | 0.0037 % |
+
+The offset dominates. A cell that is 4.5 sigma weak still moves its bitline by about 10 mV by the median SAE time, so the question is how often the offset exceeds that. The replica's own spread (sigma 0.161 in its logarithm, 135 ns at slow_cold) raises the fraction from 0.34 % to 0.58 %.
+
+### Replica setting
+
+SWEEP_SECTION
+
+### What this means for the design
+
+WHAT_IT_MEANS
+
+## Standby leakage
+
+LEAKAGE_SECTION
+
+## Read-state drift
+
+DRIFT_SECTION
