@@ -85,6 +85,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icar
 | `make test` | Runs the tests of the measurement scripts and the logic |
 | `make check` | Runs `signoff run signoff/doolim.toml`, every bench at every corner of its rows |
 | `make booster` | Booster steps and droop at the five corners (`doc/booster.md`) |
+| `make column_read_mismatch` | Column read with mismatch at slow_cold and sf_cold, and the misread fraction it implies (`doc/studies.md`) |
+| `make replica_sweep` | Replica capacitor sweep at slow_cold against the read-yield rule (`doc/studies.md`) |
+| `make leakage_mismatch` | Standby leakage with mismatch at fast_hot (`doc/studies.md`) |
+| `make read_drift` | Drift of a stored 0 over the longest read state, and the read state's static margin (`doc/studies.md`) |
 
 `.ci/run` installs what it needs and runs `make`, `make test` and `make check` in that order.
 
@@ -98,5 +102,6 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icar
 | `benches/` | ngspice decks and their Python measurements |
 | `flow/` | Yosys script and the standard-cell netlist writer for the power bench |
 | `signoff/` | sign-off configuration, the locked rows and the pending list |
+| `studies/` | configurations and scripts of the mismatch studies |
 | `tests/` | pytest tests, with the inputs they write in `tests/cases/` |
-| `doc/` | design review, design notes, booster results |
+| `doc/` | design review, design notes, booster results, mismatch studies |
