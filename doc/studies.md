@@ -5,7 +5,7 @@ Three parts of Doolim depend on matching that the macro bench, which runs withou
 | Target | Bench | Samples | Wall time of the recorded run |
 |---|---|---|---|
 | `make column_read_mismatch` | `benches/column_read.py` and `benches/offset.sp` (`studies/column_read.toml`) | 100 at slow_cold and 100 at sf_cold | 4 min (offset) and 43 min (column) |
-| `make replica_sweep` | `benches/column_read.py`, replica only | 50 for each of six replica capacitors at slow_cold | SWEEP_WALL |
+| `make replica_sweep` | `benches/column_read.py`, replica only | 50 for each of six replica capacitors at slow_cold | 21 min, and 8 min for the integration |
 | `make leakage_mismatch` | `studies/leakage_high.py` (`studies/leakage_mismatch.toml`) | LEAKAGE_SAMPLES at fast_hot | LEAKAGE_WALL |
 | `make read_drift` | `benches/read_drift.py` and `benches/snm.py` (`studies/read_drift.toml`) | 20 at fast_hot and fs_hot, 100 for the static margin at five corners | DRIFT_WALL |
 
@@ -78,11 +78,34 @@ The offset dominates. A cell that is 4.5 sigma weak still moves its bitline by a
 
 ### Replica setting
 
-SWEEP_SECTION
+Run: `make replica_sweep`, 2026-12-25 (01:54 to 02:15 UTC for the simulations). It repeats the sense pass of a stored 0 at slow_cold with 50 samples for each side of Xcrbl, and integrates each setting's replica times against the bitline and offset samples of the column study. A setting meets the read-yield rule when at most 0.1 % of macros hold a bit that misreads and a nominal bitline has swung at least 100 mV at SAE. The access target of 1.2 us leaves the bitline 600 ns from WL to SAE (1.2 us less 0.25 us of precharge, 0.15 us of decoder and 0.2 us of latch and output).
+
+| Xcrbl side (um) | WL to SAE, nominal (ns) | Mean (ns) | Sigma (ns) | Nominal difference at SAE (mV) | Macros that misread, lognormal | Meets the rule | Within 600 ns |
+|---|---|---|---|---|---|---|---|
+| 6 | 413.3 | 418.4 | 80.7 | 141.2 | 19.3 % | no | yes |
+| 8 | 564.2 | 568.9 | 96.7 | 194.3 | 5.2 % | no | yes |
+| 10 | 749.1 | 753.6 | 119.6 | 245.3 | 1.19 % | no | no |
+| 11 | 854.2 | 858.0 | 133.4 | 269.3 | 0.53 % | no | no |
+| 12 | 967.0 | 970.3 | 148.7 | 294.4 | 0.23 % | no | no |
+| 13 | 1087.2 | 1090.2 | 165.5 | 321.6 | 0.093 % | yes | no |
+
+Every setting gives a nominal bitline well over 100 mV at SAE, so the misread fraction alone decides. The smallest replica that meets the rule is Xcrbl 13 x 13 um, with a nominal WL to SAE of 1087 ns. It does not fit the access target, and with the budgets above its nominal access would be about 1.69 us, over the specification's 1.5 us. No setting meets the rule and the access target together. The 11 um row of the sweep (50 samples) gives 0.53 % against 0.58 % from the 100 samples of the column study. The open pass records only 1200 ns after WL, and a later replica time is read at the end of the record, which understates its difference. The 12 and 13 um rows are therefore slightly pessimistic.
 
 ### What this means for the design
 
-WHAT_IT_MEANS
+At slow_cold the read-yield rule and the access target cannot both be met with the present cell and sense amplifier. The replica of `netlist/doolim_timing.sp` (Xcrbl 11 x 11 um) gives 0.58 % of macros with a bit that misreads, and its nominal WL to SAE of 854 ns is 254 ns over the bitline budget. Its nominal access is about 1.45 us by the budgets, inside the specification's 1.5 us but over the 1.2 us target. Note that the access estimates in this section add the budgets of the other steps to the measured WL to SAE. They are not a measured access time.
+
+The replica's own spread is large. Four stacks give a sigma of 0.16 in the logarithm of the replica time, 135 ns at slow_cold, and the latest of 100 samples took 1220 ns, which would put that macro's access near 1.8 us. The replica spread goes as one over the square root of the number of stacks, so sixteen stacks with a four times larger capacitor would halve it. That alone brings the fraction at 11 um from 0.58 % toward 0.34 % (the column for a replica without spread above), which is not enough.
+
+The sense amplifier's offset decides the yield. Its sigma of 8.6 mV is inside the specification's 15 mV, but the rule needs about 4 mV at the 600 ns budget, or about 6 mV with today's 840 ns median. An input pair with four times the gate area would halve the sigma, but its gates load the bitlines (F2), which slows every read. A lower spread of the read current (sigma 0.68 in its logarithm at slow_cold) is the other lever. The read buffer is at the minimum length for its leakage, which is the largest term of the array budget.
+
+These are findings for `netlist/doolim_timing.sp` and the cells, which this study does not change:
+
+- Keep Xcrbl at 11 um for now. A smaller capacitor fits the budget but misreads in 5 % (8 um) to 19 % (6 um) of macros, and 13 um meets the rule but not the access limit.
+- The replica needs more stacks to cut its spread, or the access at slow_cold will spread by several hundred nanoseconds from macro to macro.
+- Meeting the rule needs a sense amplifier with an offset sigma of about 4 to 6 mV, or a read path with less current spread, and that choice changes the bitline load and the leakage budget.
+
+At sf_cold the same replica fires after 241 ns with 293 mV of nominal difference, and 0.035 % of macros misread, so the rule is met there with room to spare.
 
 ## Standby leakage
 
