@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from column_read import (PROBES, SimulationError, deck, replica_setting, rise, simulate)
+from column_read import (ACCESS_US, PROBES, SimulationError, deck, replica_setting, rise, simulate)
 from waves import MeasureError, crossings, figure, progress, run, supply
 
 READ_STATE_US = 2.0
@@ -32,8 +32,11 @@ def drift(record, value, vdd):
     if closed is None or closed < end:
         raise MeasureError(f"WL15 fell {'never' if closed is None else f'at {closed * 1e6:.3f} us'}, "
                            f"before the read state of {READ_STATE_US} us ended")
-    window = (record.scale >= start) & (record.scale <= end)
-    begin = float(np.interp(start, record.scale, low))
+
+    # Take the level before the access as the start, because WWL falls ahead of WL and a weak
+    # cell can flip before WL is halfway up
+    window = (record.scale >= ACCESS_US * 1e-6) & (record.scale <= end)
+    begin = float(np.interp(ACCESS_US * 1e-6, record.scale, low))
     peak = float(low[window].max())
     return {"start_mv": begin * 1e3, "drift_mv": (peak - begin) * 1e3,
             "after_access": float(low[-1] / vdd)}

@@ -144,6 +144,15 @@ def test_drift_flip_counted(tmp_path):
     assert figures["flips"] == 1
 
 
+def test_drift_flip_before_wordline_counted(tmp_path):
+    # The cell flips 100 ns before WL rises, so the whole supply is drift
+    runs = {"read0": sense(stored=0, flip_ns=-100.0, wl_off_ns=2100.0, q_end=1.0)}
+    result, figures = run_bench("read_drift.py", tmp_path, drift_answers(**runs), vdd="0.55")
+    assert result.returncode == 0, result.stderr
+    assert figures["drift_mv"] == pytest.approx(550.0, abs=1.0)
+    assert figures["flips"] == 1
+
+
 def test_drift_short_read_state_fails(tmp_path):
     # The wordline falls after 1.5 us, before the 2 us read state ends
     runs = {"read0": sense(stored=0, drift_mv=5.0, wl_off_ns=1500.0)}

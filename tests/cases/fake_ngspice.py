@@ -93,6 +93,11 @@ def column(text, answers):
     waves["q15"] = np.where(time < end - 20e-9, q, vdd * q_end)
     if "qb15" in waves:
         waves["qb15"] = np.where(time < end - 20e-9, qb, vdd * (1 - q_end))
+    if answer.get("flip_ns") is not None:
+        flipped = time >= wordline + answer["flip_ns"] * 1e-9
+        waves["q15"][flipped] = vdd * (1 - stored)
+        if "qb15" in waves:
+            waves["qb15"][flipped] = vdd * stored
     waves["rbl"] = np.full_like(time, vdd)
 
     lines = [" ".join(["time"] + names)]
