@@ -15,9 +15,9 @@ COLUMN_DEPENDS := studies/column_read.toml benches/column_read.py benches/waves.
 LEAKAGE_SAMPLES ?= 5
 DRIFT_SAMPLES ?= 20
 
-.PHONY: studies column_read_mismatch replica_sweep leakage_mismatch read_drift
+.PHONY: studies column_read_mismatch replica_sweep leakage_mismatch read_drift read_margin
 
-studies: column_read_mismatch replica_sweep leakage_mismatch read_drift
+studies: column_read_mismatch replica_sweep leakage_mismatch read_drift read_margin
 
 # Run signoff sim into a folder and keep its log. A study row that misses still leaves every
 # run folder, which the scripts below check one by one, so only a missing summary stops make.
@@ -71,5 +71,8 @@ leakage_mismatch: studies/leakage_mismatch.toml studies/leakage_high.py benches/
 read_drift: studies/read_drift.toml benches/read_drift.py $(COLUMN_DEPENDS)
 	$(call study_sim,read_drift,studies/read_drift.toml read_drift --corner fast_hot$(,)fs_hot \
 	  --samples $(DRIFT_SAMPLES))
+	@grep -E '^(read_drift|row) ' $(STUDY_OUT)/read_drift.log
+
+read_margin: studies/read_drift.toml benches/snm.py benches/butterfly.py $(CELL_NETLISTS)
 	$(call study_sim,read_margin,studies/read_drift.toml snm --samples 100)
-	@grep -E '^(read_drift|snm) ' $(STUDY_OUT)/read_drift.log $(STUDY_OUT)/read_margin.log
+	@grep -E '^(snm|row) ' $(STUDY_OUT)/read_margin.log
