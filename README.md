@@ -88,7 +88,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icar
 | `make column_read_mismatch` | Column read with mismatch at slow_cold and sf_cold, and the misread fraction it implies (`doc/studies.md`) |
 | `make replica_sweep` | Replica capacitor sweep at slow_cold against the read-yield rule (`doc/studies.md`) |
 | `make leakage_mismatch` | Standby leakage with mismatch at fast_hot (`doc/studies.md`) |
-| `make read_drift` | Drift of a stored 0 over the longest read state, and the read state's static margin (`doc/studies.md`) |
+| `make read_drift` | Drift of a stored 0 over the longest read state at fast_hot and fs_hot (`doc/studies.md`) |
+| `make read_margin` | Static margin of the read state at the five corners, with mismatch (`doc/studies.md`) |
 
 `.ci/run` installs what it needs and runs `make`, `make test` and `make check` in that order.
 
