@@ -7,7 +7,8 @@ Three parts of Doolim depend on matching that the macro bench, which runs withou
 | `make column_read_mismatch` | `benches/column_read.py` and `benches/offset.sp` (`studies/column_read.toml`) | 100 at slow_cold and 100 at sf_cold | 4 min (offset) and 43 min (column) |
 | `make replica_sweep` | `benches/column_read.py`, replica only | 50 for each of six replica capacitors at slow_cold | 21 min, and 8 min for the integration |
 | `make leakage_mismatch` | `studies/leakage_high.py` (`studies/leakage_mismatch.toml`) | LEAKAGE_SAMPLES at fast_hot | LEAKAGE_WALL |
-| `make read_drift` | `benches/read_drift.py` and `benches/snm.py` (`studies/read_drift.toml`) | 20 at fast_hot and fs_hot, 100 for the static margin at five corners | DRIFT_WALL |
+| `make read_drift` | `benches/read_drift.py` (`studies/read_drift.toml`) | 20 at fast_hot and fs_hot | 7 min |
+| `make read_margin` | `benches/snm.py` (`studies/read_drift.toml`) | 100 at each of the five corners | 5 min |
 
 The column study took 43 minutes on a shared machine, over the 30 minutes that a study should take. A sample costs about 36 s of CPU (two stored values, each with a sense pass and an open pass), so 200 samples on three processes cannot be much shorter.
 
@@ -113,4 +114,38 @@ LEAKAGE_SECTION
 
 ## Read-state drift
 
-DRIFT_SECTION
+In the read state (WL high, WWL low) the node that stores 0 loses its pull-down path through N3 to N7, and its cut-off PMOS sits at a gate-source voltage of zero, so the 0 is held by its own charge (F12). The read state lasts from WL to the end of the access. The access normally ends itself once Q is latched, and the rising edge ends it at the latest, so no read state can last longer than the 2 us low half of the clock. The study holds the read state for exactly that bound.
+
+### Testbench
+
+`benches/read_drift.py` uses the column deck of the column study in its read pass: row 15 is read and its sense amplifier fires, nothing is written back, and the access is held for 2.2 us so that WL stays high for at least 2 us. The drift is the rise of the node that stores 0, from its level before the access (where WWL has not fallen yet) to its highest point within 2 us after WL. A flip is counted when that node is above half the supply after the access. Both stored values are run, and the larger drift of the two is the figure.
+
+### Results
+
+Run: `make read_drift`, 2026-12-25 (02:36 to 02:43 UTC), with 20 samples at each corner.
+
+| Figure | fast_hot | fs_hot |
+|---|---|---|
+| Drift of the stored 0 over 2 us, nominal | 20.2 mV | 0.18 mV |
+| Drift over the samples, mean and sigma | 26.2 mV, 9.1 mV | 0.27 mV, 0.13 mV |
+| Drift, smallest and largest sample | 8.7 mV, 47.3 mV (sample 2) | 0.14 mV, 0.58 mV |
+| Cells flipped | 0 of 40 reads | 0 of 40 reads |
+| Runs stopped | 0 of 42 | 0 of 42 |
+
+At fast_hot the stored 0 climbs by at most 47 mV of the 550 mV supply, far from the trip point of the cell, and no cell flipped. At fs_hot the node does not move.
+
+An earlier run of the same samples with the kit's default tolerances (2026-12-25, 02:25 to 02:28 UTC) gave different results. In that run, 13 of 20 samples at fast_hot and 3 of 20 at fs_hot stopped with "timestep too small" at the end of the precharge (node `preb`, 315 ns), and sample 18 at fast_hot flipped its cell with either stored value about 200 ns after the access started. It also took the drift from the level at WL, which hides a dip of about 15 mV that WL couples into the node. With `reltol=1e-4` and `trtol=0.3` in `studies/read_drift.toml` every run went through and sample 18 holds its data (drift 34.4 mV). The flip is therefore taken as numerical. This has not been proven, for example by a third run at a still smaller tolerance.
+
+### Static margin of the read state
+
+Run: `make read_margin`, 2026-12-25 (02:28 to 02:33 UTC), 100 samples at each corner at the corner's supply. This run used `studies/read_drift.toml` before the tolerance options were added to it. The snm bench is a DC sweep.
+
+| Corner | Nominal | Mean | Sigma | Mean minus three sigma |
+|---|---|---|---|---|
+| typical | 13.4 mV | 8.3 mV | 9.05 mV | -18.8 mV |
+| slow_cold | 82.3 mV | 77.6 mV | 5.44 mV | 61.3 mV |
+| fast_hot | 0 mV | -4.7 mV | 7.48 mV | -27.1 mV |
+| sf_cold | 0 mV | -3.1 mV | 3.1 mV | -12.4 mV |
+| fs_hot | 46.4 mV | 34.9 mV | 16 mV | -13.3 mV |
+
+The read state has no static margin at four of the five corners once mismatch is counted, as F12 found. A stored 0 in the read state is therefore held dynamically, and the drift study shows that the hold lasts through the longest read state with a wide margin. Read margin equals hold margin only for as long as the access bounds the read state. Note that the hold margin of the same run stays at least 129.4 mV (mean minus three sigma, sf_cold, 0.45 V).
