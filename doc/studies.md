@@ -138,7 +138,7 @@ An earlier run of the same samples with the kit's default tolerances (2026-12-25
 
 ### Static margin of the read state
 
-Run: `make read_margin`, 2026-12-25 (02:28 to 02:33 UTC), 100 samples at each corner at the corner's supply. This run used `studies/read_drift.toml` before the tolerance options were added to it. The snm bench is a DC sweep.
+Run: the snm step of `make read_drift` as it stood on 2026-12-25 (02:28 to 02:33 UTC), which is now `make read_margin`, with 100 samples at each corner at the corner's supply. That run used `studies/read_drift.toml` before the tolerance options were added to it. The snm bench is a DC sweep.
 
 | Corner | Nominal | Mean | Sigma | Mean minus three sigma |
 |---|---|---|---|---|
