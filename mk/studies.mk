@@ -62,10 +62,11 @@ replica_sweep: $(STUDY_OUT)/offset.done $(STUDY_OUT)/column_$(COLUMN_CRBL_UM)um.
 	@cat $(STUDY_OUT)/replica_sweep.txt
 
 # Macro standby leakage at fast_hot, nominal and mismatch samples
-leakage_mismatch: studies/leakage_mismatch.toml studies/leakage_high.py benches/leakage.py $(CELL_NETLISTS)
-	$(call study_sim,leakage_mismatch,studies/leakage_mismatch.toml standby_high --corner fast_hot \
+leakage_mismatch: studies/leakage_mismatch.toml benches/leakage.py build/doolim_column.gds build/doolim_column.spice \
+  $(CELL_NETLISTS)
+	$(call study_sim,leakage_mismatch,studies/leakage_mismatch.toml leakage --corner fast_hot \
 	  --samples $(LEAKAGE_SAMPLES))
-	@grep -E '^(standby_high|row) ' $(STUDY_OUT)/leakage_mismatch.log
+	@grep -E '^(leakage|row) ' $(STUDY_OUT)/leakage_mismatch.log
 
 # Stored 0 over the longest read state, and the static margin of the read state
 read_drift: studies/read_drift.toml benches/read_drift.py $(COLUMN_DEPENDS)
