@@ -27,6 +27,8 @@ Every figure below comes from the schematics with estimated wire loads. The run 
 
 Row 15 has its own row driver with the access gates of the other fifteen columns on WL15 and WWL15. The bit I/O and the sibling column's precharge sit on the bitlines. Every device, the capacitors included, draws its own mismatch from the kit's mismatch libraries.
 
+The study simulates the column's schematic (`netlist/doolim_column.sp`, with its 10 fF bitline estimate). The macro benches now use the extracted column, whose bitlines carry 16.5 fF of wiring, so a real bitline swings more slowly than here and the misread fractions below are optimistic for the drawn column. The study has not been rerun on the extracted column.
+
 Each sample runs both stored values, each in two passes:
 
 | Pass | What happens | What is recorded |
