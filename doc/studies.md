@@ -6,13 +6,13 @@ Three parts of Doolim depend on matching that the macro bench, which runs withou
 |---|---|---|---|
 | `make column_read_mismatch` | `benches/column_read.py` and `benches/offset.sp` (`studies/column_read.toml`) | 100 at slow_cold and 100 at sf_cold | 4 min (offset) and 43 min (column) |
 | `make replica_sweep` | `benches/column_read.py`, replica only | 50 for each of six replica capacitors at slow_cold | 21 min, and 8 min for the integration |
-| `make leakage_mismatch` | `studies/leakage_high.py` (`studies/leakage_mismatch.toml`) | LEAKAGE_SAMPLES at fast_hot | LEAKAGE_WALL |
+| `make leakage_mismatch` | `benches/leakage.py` (`studies/leakage_mismatch.toml`) | 5 at fast_hot | LEAKAGE_WALL |
 | `make read_drift` | `benches/read_drift.py` (`studies/read_drift.toml`) | 20 at fast_hot and fs_hot | 7 min |
 | `make read_margin` | `benches/snm.py` (`studies/read_drift.toml`) | 100 at each of the five corners | 5 min |
 
-The column study took 43 minutes on a shared machine, over the 30 minutes that a study should take. A sample costs about 36 s of CPU (two stored values, each with a sense pass and an open pass), so 200 samples on three processes cannot be much shorter.
+The column study took 43 minutes on a shared machine, over the 30 minutes that a study should take. A sample costs about 36 s of CPU (two stored values, each with a sense pass and an open pass), so 200 samples on three processes cannot be much shorter. The leakage study holds 5 samples, because each sample is eight macro runs of about 2.5 minutes, and 20 samples would take more than two hours on three processes.
 
-Every figure below comes from the schematics with estimated wire loads. The run folders are in `build/studies/`, which is not committed. Each target writes its summary there too (for example `build/studies/column_read_mismatch_11um.txt`).
+Every figure below comes from the schematics with estimated wire loads, except that the leakage study uses the extracted column, as the leakage bench of `signoff/doolim.toml` does. The run folders are in `build/studies/`, which is not committed. Each target writes its summary there too (for example `build/studies/column_read_mismatch_11um.txt`).
 
 ## Column read
 
