@@ -112,7 +112,15 @@ At sf_cold the same replica fires after 241 ns with 293 mV of nominal difference
 
 ## Standby leakage
 
-LEAKAGE_SECTION
+The array budget at fast_hot (400 pA a bit, design target 360 pA) is a mean over 256 cells whose off currents are lognormal, so mismatch raises the mean above the nominal figure. F7 estimates 1.26 times for the read buffer's 195 pA term. The study runs the leakage bench of `signoff/doolim.toml` unchanged (`benches/leakage.py`): the idle macro with the extracted column, the clock held high and then low for 40 us each with no clock edge, booster off, for four data patterns. Its figure is the per-bit VDDA current, the mean over both stored values of the worse pattern class and clock stop. VDDA also feeds the replica bitlines and replica cells of `doolim_timing`, so their leakage is in the figure.
+
+### Results
+
+Run: `make leakage_mismatch`, 2026-12-25 (LEAKAGE_TIMES), 5 samples at fast_hot.
+
+LEAKAGE_TABLE
+
+LEAKAGE_TEXT
 
 ## Read-state drift
 
