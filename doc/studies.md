@@ -6,7 +6,7 @@ Three parts of Doolim depend on matching that the macro bench, which runs withou
 |---|---|---|---|
 | `make column_read_mismatch` | `benches/column_read.py` and `benches/offset.sp` (`studies/column_read.toml`) | 100 at slow_cold and 100 at sf_cold | 4 min (offset) and 43 min (column) |
 | `make replica_sweep` | `benches/column_read.py`, replica only | 50 for each of six replica capacitors at slow_cold | 21 min, and 8 min for the integration |
-| `make leakage_mismatch` | `benches/leakage.py` (`studies/leakage_mismatch.toml`) | 5 at fast_hot | LEAKAGE_WALL |
+| `make leakage_mismatch` | `benches/leakage.py` (`studies/leakage_mismatch.toml`) | 5 at fast_hot | 42 min |
 | `make read_drift` | `benches/read_drift.py` (`studies/read_drift.toml`) | 20 at fast_hot and fs_hot | 7 min |
 | `make read_margin` | `benches/snm.py` (`studies/read_drift.toml`) | 100 at each of the five corners | 5 min |
 
@@ -116,11 +116,23 @@ The array budget at fast_hot (400 pA a bit, design target 360 pA) is a mean over
 
 ### Results
 
-Run: `make leakage_mismatch`, 2026-12-25 (LEAKAGE_TIMES), 5 samples at fast_hot.
+Run: `make leakage_mismatch`, 2026-12-25 (02:49 to 03:31 UTC), 5 samples at fast_hot.
 
-LEAKAGE_TABLE
+| Run | Array (pA a bit) | Periphery (nA) | Clock stop of the figure |
+|---|---|---|---|
+| nominal | 363.71 | 320.67 | high |
+| sample 1 | 981.70 | 519.43 | high |
+| sample 2 | 425.98 | 354.39 | high |
+| sample 3 | 869.83 | 501.86 | low |
+| sample 4 | 434.46 | 361.31 | high |
+| sample 5 | 957.42 | 528.85 | low |
+| mean of the samples | 733.88 | 453.17 | |
 
-LEAKAGE_TEXT
+Every sample is over the 400 pA limit, and the mean of the five is twice the nominal figure. Two samples (2 and 4) sit 17 to 19 % above nominal, which is the rise that the lognormal spread of the cells' off currents predicts. The other three carry about 500 to 600 pA a bit more (130 to 155 nA on VDDA). That excess is nearly the same for all four data patterns, so it does not come from the cells. In sample 1 it is there with the clock stopped high and low, and in samples 3 and 5 only with the clock stopped low (sample 3, checkerboard: 422.6 pA high, 877.8 pA low). A path shared by the whole array and set by the clock level points at the replica structures of `doolim_timing` on VDDA (the precharge replica pair, the replica bitline and the replica write cell). The path has not been found yet.
+
+An earlier attempt on 2026-12-25 (01:49 to 01:54 UTC) used the leakage bench as it stood before it dropped its clock edges. With mismatch, samples 1 and 2 stopped with "timestep too small" at 46.1 and 46.3 us, 2 us after the clock fell, and gave no figure. Its clock-high stop had already measured 383.6 and 400.8 pA a bit for the all-zeros pattern. That bench no longer exists, and the attempt was stopped.
+
+The leakage row is met by the nominal macro only. With mismatch the array exceeds the specification's 400 pA in every sample, so the row needs both the data-independent path above found and removed and about 10 % taken from the cells' nominal leakage.
 
 ## Read-state drift
 
