@@ -1,6 +1,6 @@
 * Doolim wordline booster
 
-.subckt doolim_booster BOOST CODE0 CODE1 CODE2 VBOOST VDD VSS
+.subckt doolim_booster BOOST GUARD CODE0 CODE1 CODE2 VBOOST VDD VSS
 
 * Keep the switch closed at code 0, so the rail stays on VDD when no boost is asked for.
 Xnone01 CODE0 CODE1 NONE01 VDD VSS doolim_nor2
@@ -32,5 +32,11 @@ Xunit2a KICK CODE2 VBOOST VDD VSS doolim_boost_unit
 Xunit2b KICK CODE2 VBOOST VDD VSS doolim_boost_unit
 Xunit2c KICK CODE2 VBOOST VDD VSS doolim_boost_unit
 Xunit2d KICK CODE2 VBOOST VDD VSS doolim_boost_unit
+
+* Guard, two units
+* One unit (38.5 mV at sf_cold) left 2.3 mV over the 3-sigma cell of the write_margin study
+* and fell short at the upper 95 % bound of its sigma, so the guard is two units.
+Xguard1 KICK GUARD VBOOST VDD VSS doolim_boost_unit
+Xguard2 KICK GUARD VBOOST VDD VSS doolim_boost_unit
 
 .ends doolim_booster

@@ -2,7 +2,7 @@
 
 Doolim is a 256-bit (16 by 16) near-threshold SRAM hard macro for the always-on sample buffer of a wearable ECG patch. It is built in the IHP SG13G2 low-voltage MOS devices and runs from one supply of 0.45 to 0.55 V at 250 kHz over 0 to 70 C. The bitcell is a 12T cell with self-adaptive leakage cut-off, after "A 200 mV low leakage current subthreshold SRAM bitcell in a 130 nm CMOS process" (section 2). A wordline booster lifts both wordlines of a written row, and the macro finds its own boost code at power-up.
 
-This is a first cut of the whole circuit in transistors. It is simulated from schematics with estimated wire loads. No block is drawn yet.
+The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), and every bench that contains it simulates its extracted netlist. The other blocks are simulated from schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -48,7 +48,7 @@ At slow_cold the first calibration access raises WL15 too late for SAE to fire b
 
 In that CI run `.ci/run` itself exited 1, because it compared the whole last line of `signoff run` with the bare words SIGNOFF OPEN. The comparison now takes the verdict at the start of the line. The same run also met active_power while the row was still on the pending list, and the row has been removed since. Neither change was followed by another whole CI run.
 
-The booster's step per code at 0.45 V is 20.3 mV (code 1) to 155.9 mV (code 7) at sf_cold and 22.6 to 168.5 mV at slow_cold (`make booster`, `doc/booster.md`).
+Only the selected row is lifted by the booster. At 0.45 V code 7 lifts its WWL by 235.7 mV at sf_cold and 247.4 mV at slow_cold, about 36 mV a code from code 2 on, and the droop at code 7 is at most 14.8 mV, at fast_hot (`make booster` on 2026-12-25). Over 100 mismatch samples the boost that a write needs has a sigma of 20.1 mV at sf_cold, so two guard units are kicked on every write outside word 31 (`make write_margin`, `doc/booster.md`).
 
 Open items, with their reasons, are in `signoff/pending`.
 
@@ -71,27 +71,28 @@ Open items, with their reasons, are in `signoff/pending`.
 
 ## Operation
 
-A request is sampled by the calibration logic at a rising edge of CLK and driven to the core, which captures CE, WE, A and D at the next falling edge. Each access then runs by itself. A precharge pulse of four delay stages equalises the bitlines, the selected row's WWL falls and its WL rises, and a replica column of sixteen dummy cells fires the sense amplifiers when its bitline has fallen. A read latches Q from the selected column of each pair. A write drives the selected columns from the falling edge, fires the sense amplifiers of the eight half-selected columns only, so that they write their own data back, then raises WWL and lifts VBOOST by the step of the locked code. Six delay stages after the replica trips, the access ends itself (WL low, WWL high, BOOST off), and a rising edge ends it too. Between accesses the precharge is off and the bitlines float, so a stopped clock, high or low, leaves the array in standby.
+A request is sampled by the calibration logic at a rising edge of CLK and driven to the core, which captures CE, WE, A and D at the next falling edge. Each access then runs by itself, and every step ends on a replica of what it waits for. The precharge starts at the falling edge and ends when a replica bitline pair, loaded like a real one, is back at VDDA. A latch holds that state until the next rising edge, so one access has exactly one precharge. The selected row's WWL falls once the replica WL is down and its WL rises once the replica WWL is down. A replica bitline, pulled by four replica read stacks from the replica row, fires the sense amplifiers. A read opens the output latch once every fired sense amplifier has resolved, and a replica output latch ends the access. A write drives the selected columns from the start of the access, fires the sense amplifiers of the eight half-selected columns only, so that they write their own data back, then raises WWL and lifts VBOOST by the step of the locked code. A replica cell written beside the selected row ends the write. A rising edge also ends an access that is still running. Between accesses the precharge is off and the bitlines float, so a stopped clock, high or low, leaves the array in standby.
 
 After reset the logic writes a checkerboard to word 31, reads it back, then does the same with the inverse, for each code from 0 upward. It locks the lowest code with no wrong bit plus one. If no code passes, or only code 7 does, CAL_FAIL is set and code 7 is locked. User requests are ignored until READY.
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icarus Verilog support, xschem, Yosys, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges the figures against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`).
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icarus Verilog support, xschem, Yosys, KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges the figures against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`).
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves into `build/`, compiles the logic for d_cosim and synthesises it to the kit's standard cells |
+| `make` | Netlists the xschem leaves into `build/`, compiles the logic for d_cosim, synthesises it to the kit's standard cells, draws the column and runs the project's rule scripts on it |
 | `make test` | Runs the tests of the measurement scripts and the logic |
-| `make check` | Runs `signoff run signoff/doolim.toml`, every bench at every corner of its rows |
+| `make check` | Runs `signoff run` on `signoff/doolim.toml` (every bench at every corner of its rows) and on `signoff/doolim_column.toml` (the drawn column) |
 | `make booster` | Booster steps and droop at the five corners (`doc/booster.md`) |
 | `make column_read_mismatch` | Column read with mismatch at slow_cold and sf_cold, and the misread fraction it implies (`doc/studies.md`) |
 | `make replica_sweep` | Replica capacitor sweep at slow_cold against the read-yield rule (`doc/studies.md`) |
 | `make leakage_mismatch` | Standby leakage with mismatch at fast_hot (`doc/studies.md`) |
 | `make read_drift` | Drift of a stored 0 over the longest read state at fast_hot and fs_hot (`doc/studies.md`) |
 | `make read_margin` | Static margin of the read state at the five corners, with mismatch (`doc/studies.md`) |
+| `make write_margin` | Boost that a write needs over 100 mismatch samples at slow_cold and sf_cold (`doc/booster.md`) |
 
-`.ci/run` installs what it needs and runs `make`, `make test` and `make check` in that order.
+`.ci/run` installs what it needs and runs `make` and `make test`, then `signoff run` on every configuration in `signoff/` (the `*.limits.toml` files are included by them). The crossing runs (`doc/crossings.md`) and the mismatch studies (`doc/studies.md`) run outside CI.
 
 ## Files
 

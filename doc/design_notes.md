@@ -6,7 +6,29 @@ Each note below is a design failure met while building the macro, with its cause
 
 The first booster run loaded with all sixteen row drivers lost 85.8 mV of a 183 mV step at fast_hot, code 7 (`make booster`). The final WL PMOS of each unselected row had its gate on WLB, which a NAND on VDD held at VDD, and its source on VBOOST. A boost therefore turned that PMOS on by the boost voltage in fifteen rows at once.
 
-The WLB NAND of doolim_rowdrv now has its PMOS on VBOOST, so the gate follows the rail. The same run at code 7 now gives 41.5 mV of droop at fast_hot, still over the 20 mV target, and the rest is listed (`doc/booster.md`).
+The WLB NAND of doolim_rowdrv then got its PMOS on VBOOST, so the gate followed the rail, and the same run at code 7 gave 41.5 mV of droop at fast_hot. The rest came from the sixteen rows' off current on the rail and from the selected row, whose WL gate PMOS had their gates at VDD under the boost. The next note has the fix.
+
+## Every row on the boosted rail
+
+With all sixteen row drivers on VBOOST, a boost lifted sixteen WWLs, and the selected row's PMOS gated by SEL and WLEN sat with their gates at VDD and their sources at VBOOST. Each row now has its own rail VROW and a row-rail switch (doolim_rowrail) that moves it from VDD to VBOOST only once its WL is up. In the row driver every PMOS gated from VDD hangs from VROW through a PMOS that a level-shifted WRPH_N turns off for the write phase.
+
+The first run of that version still gave 20.3 mV of droop at code 7, fast_hot (`make booster`). At a rail of 0.87 V and fast_hot, an operating point of the pieces gave 1.5 nA through the WWL pull-down of the selected row and another 1.5 nA through that of the replica row in doolim_timing, each with a single off NMOS of L = 0.25 um, and 0.26 nA in each idle row's level shifter. A second WRPH_N device in the WWL pull-down brought each row driver to 1.3 nA, and the droop at code 7 fell to 14.5 mV.
+
+## Row rail left on VDD at slow_cold
+
+In the first write_margin run at slow_cold two samples of 54 (seeds 27 and 36) were not written even with 300 mV of boost, in either direction. The rail of their row never left VDD. Its level shifter pulled X down through two stacked NMOS of L = 0.13 um, which took 119 ns on nominal devices at slow_cold and far longer with mismatch, and the study raised the rail about 150 ns after WL. A boost that arrives while X is still high turns MPX on, because WL is then below the rail, and X goes back up.
+
+The X pull-down is now a stack of three NMOS of L = 0.18 um (31 ns on nominal devices), MRB is 0.5 by 0.5 um instead of 1 by 1 um, and MRD is half as wide, so Y rises 75 ns after WL instead of 294 ns. The idle rows' leakage from a 0.87 V rail at fast_hot rose from 0.21 to 0.26 nA a row, and the droop at code 7, fast_hot, from 14.5 to 16.0 mV. The study now starts the write phase 0.4 us after WL, as the access budget allows, and in the recorded study every sample is written, seeds 27 and 36 with 30.0 and 24.4 mV. The draws of a seed moved with the netlist, so these are not the same cells as before.
+
+## WLB of idle rows floating in the write phase
+
+MPK1 of the row driver is off in every row during the write phase, not only in the selected one, so the WLB of the fifteen idle rows was held by its charge alone. In the booster bench at fast_hot it fell 92 mV in the 1 us write phase of the code 0 slot, and idle WL14 rose 0.04 mV. A keeper PMOS (0.15 by 1 um) from VROW to WLB, gated by WL, now holds WLB of an idle row at VROW, and in the same run WLB stays within 0.2 mV of VDD. In the selected row WL sits at VROW, so the keeper is off with its gate at the rail.
+
+## Boost lost to the rising WWL
+
+The first booster bench raised BOOST 50 ns after WRPH_N. At slow_cold the selected WWL was still charging from the rail when the switch opened, and code 1 gave 12.4 mV against about 40 mV a unit. The bench now raises BOOST once the replica WWL is up, as doolim_timing does, and code 1 gives 28.4 mV at slow_cold (25.1 mV since the guard grew to two units).
+
+Code 1 still gives 10.6 mV at typical, 4.4 mV at fs_hot and -4.2 mV at fast_hot, where code 2 gives 37.8 mV (`make booster`). The replica row that times BOOST sits on VBOOST, while the selected row charges its WWL through MRB, so BOOST rises while the real WWL is still drawing on the rail, and that charge comes out of the kick. A wider MRB would leak in fifteen idle rows through every boost. The loss is the same at every code, so calibration sees code 1 as adding nothing at fast_hot and picks the next code. Timing BOOST from a replica row behind its own row-rail switch would remove it, which is a change to doolim_timing and is listed.
 
 ## Logic clocked twice a cycle in the macro bench
 
@@ -51,6 +73,10 @@ ngspice sets trtol to 1 in any deck with XSPICE devices, which the rest of the b
 ## NaN from the PSP gate current
 
 The NaN that stops the transient runs is not Newton overshoot. The last accepted time point before the failure is finite and well inside the rails, yet every retry from it fails down to a step of 1e-19 s, with the first NaN on a gate input node (`clk` in the fast_hot run). The failure at the first falling edge at fast_hot reproduced in about a minute without any XSPICE device, and it did not depend on the adc_bridge, KLU or gmin. It went away with trapezoidal or first-order integration, a 10 ns maximum step or 30 fF of cshunt, but trapezoidal integration failed at every corner in longer runs. In a copy of the kit models with the PSP gate current switched off (`swigate = 0`) the same repro passed, and two full-speed runs (trtol 7) that had stopped at 20 us and 15 us ran through 60 us. The kit's models are used unchanged in every bench, so the runs keep cshunt and a moderate trtol, and fast_hot still stops at its first falling edge.
+
+## Guard of one unit too thin at sf_cold
+
+The write_margin study (100 samples, `make write_margin`) gave a spread of the boost that a write needs of 16.9 mV sigma at slow_cold and 20.1 mV at sf_cold, against about 37 mV a code, so one code step is only 0.73 and 0.59 of three sigma. Calibration locks one code above the hardest cell of word 31, which leaves the mean cell plus the smallest step, 21 to 25 mV from code 0 to code 1, for a cell elsewhere. A guard of one unit (38.5 mV at sf_cold) carried the three-sigma cell with 2.3 mV to spare and fell short at the upper 95 % bound of sigma (23.4 mV). The guard is now two units, kicked on every write except to word 31, and its margin over the three-sigma cell is 49.1 mV at slow_cold and 31.7 mV at sf_cold.
 
 ## Precharge restarted late in the low half
 
