@@ -85,6 +85,11 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icar
 | `make test` | Runs the tests of the measurement scripts and the logic |
 | `make check` | Runs `signoff run` on `signoff/doolim.toml` (every bench at every corner of its rows) and on `signoff/doolim_column.toml` (the drawn column) |
 | `make booster` | Booster steps and droop at the five corners (`doc/booster.md`) |
+| `make column_read_mismatch` | Column read with mismatch at slow_cold and sf_cold, and the misread fraction it implies (`doc/studies.md`) |
+| `make replica_sweep` | Replica capacitor sweep at slow_cold against the read-yield rule (`doc/studies.md`) |
+| `make leakage_mismatch` | Standby leakage with mismatch at fast_hot (`doc/studies.md`) |
+| `make read_drift` | Drift of a stored 0 over the longest read state at fast_hot and fs_hot (`doc/studies.md`) |
+| `make read_margin` | Static margin of the read state at the five corners, with mismatch (`doc/studies.md`) |
 | `make write_margin` | Boost that a write needs over 100 mismatch samples at slow_cold and sf_cold (`doc/booster.md`) |
 
 `.ci/run` installs what it needs and runs `make` and `make test`, then `signoff run` on every configuration in `signoff/` (the `*.limits.toml` files are included by them). The crossing runs (`doc/crossings.md`) and the mismatch studies (`doc/studies.md`) run outside CI.
@@ -99,5 +104,6 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icar
 | `benches/` | ngspice decks and their Python measurements |
 | `flow/` | Yosys script and the standard-cell netlist writer for the power bench |
 | `signoff/` | sign-off configuration, the locked rows and the pending list |
+| `studies/` | configurations and scripts of the mismatch studies |
 | `tests/` | pytest tests, with the inputs they write in `tests/cases/` |
-| `doc/` | design review, design notes, booster results |
+| `doc/` | design review, design notes, booster results, mismatch studies |
