@@ -218,14 +218,16 @@ run that covers it. Where that run does not reach its figure, the row is on the 
      - high
      - Four replica read stacks pull the replica bitline RBL, which carries a MIM capacitor
        (``Xcrbl``) that sets the nominal swing at the trip. The macro bench prints swing_mv.
-     - column_read_mismatch study (``doc/studies.md``). swing_mv and access_slow_cold are not
-       measured, because the macro runs stop with NaN (pending).
+     - column_read_mismatch study (``doc/studies.md``): 269 mV nominal at SAE at slow_cold with
+       the 11 um replica. swing_mv and access_slow_cold are not measured, because the macro
+       runs stop with NaN (pending).
    * - F2
      - A three-sigma weak read pair needs 1.9 us for 100 mV at slow_cold.
      - high
      - The replica setting comes from the read-yield rule of G3, within the 1.2 us access.
        Every cell NMOS stays at L = 0.13 um (G1).
-     - column_read_mismatch study.
+     - column_read_mismatch study: no replica size meets both the yield rule and the 1.2 us
+       target (``read_yield_slow_cold`` pending).
    * - F3
      - ``cshunt`` added 2,504 capacitors of 10 fF that the circuit does not have.
      - high
@@ -258,7 +260,8 @@ run that covers it. Where that run does not reach its figure, the row is on the 
      - The leakage bench had no mismatch.
      - medium
      - A fixed-seed mismatch run of the leakage bench at fast_hot.
-     - leakage mismatch study (``doc/studies.md``).
+     - leakage mismatch study (``doc/studies.md``): 426 to 982 pA a bit over five samples
+       against 363.7 pA nominal (``leakage_mismatch_fast_hot`` pending).
    * - F8
      - The sense-amplifier foot resolved 25 fF too slowly for its window at slow_cold.
      - medium
@@ -288,7 +291,8 @@ run that covers it. Where that run does not reach its figure, the row is on the 
      - The read state has almost no static margin, so a stored 0 is held by its charge.
      - medium
      - Every read state is bounded by the self-ending access.
-     - Read-state drift study (``doc/studies.md``).
+     - Read-state drift study (``doc/studies.md``): a stored 0 rises at most 47.3 mV over a
+       2 us read state at fast_hot in 20 samples.
 
 Review of the revisions
 -----------------------
@@ -318,7 +322,9 @@ Review of the revisions
      - high
      - The trip is set from one yield target, at most 0.1 % of macros misreading at
        slow_cold, computed from both distributions.
-     - column_read_mismatch study.
+     - column_read_mismatch study: 0.58 % of macros at slow_cold with the 11 um replica, and
+       13 um is the smallest that meets the rule, at 1,087 ns from WL to SAE
+       (``read_yield_slow_cold`` pending).
    * - G4
      - 700 iterations a cycle make the macro runs too long for CI.
      - medium
