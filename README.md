@@ -28,27 +28,31 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 
 ## Results
 
-Figures are from schematics with estimated wire loads. "CI" is `.ci/run` on a clean clone of commit 2bab417 with an empty HOME, which ended in SIGNOFF OPEN with 7 of 16 specification items met. Its wall time was 100 min (6,009 s), of which `signoff run` took 5,907 s.
+"CI" below is `.ci/run` on a clean clone of commit b59e491 with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (5 of 19 specification items met, the planted fault caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 37.5 min on the 8-core machine, and its processes used 6,976 s of CPU (1.94 h). "Extracted" marks a figure from a bench that simulates the extracted column, and "schematic" one from schematics with estimated wire loads only.
 
-| Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Run |
+| Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| whole_typical, whole_corners: bit errors | 0 | 0 | 256 (CAL_FAIL, no access time) | stopped at 2.01 us (NaN) | stopped at 74.9 us (NaN) | stopped at 184.2 us (NaN) | CI |
-| pattern_040: bit errors (stretch, 0.40 V) | 0 | 0 | | | | | CI |
-| access_slow_cold: read access (us) | 1.5 | 0.387 (1.474 at 0.40 V) | not measured | | | | CI |
-| locked code | | 1 (1 at 0.40 V) | 7 | | | | CI |
-| leakage_fast_hot, leakage_typical: array leakage (pA a bit) | 400, 100 | 5.13 | | 340.53 | | | CI |
-| leakage_periphery: periphery leakage (nA) | reported | 4.871 | | 293.914 | | | CI |
-| hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | signoff sim snm; CI worst 129.43 |
-| sa_offset: sigma (mV) | 15 | 9.74 | 9.63 | 9.91 | 9.64 | 9.86 | signoff sim offset; CI worst 9.914 |
-| active_power (nW) | 250 | 226.2 | | | | | CI |
-| lone_read_fast_hot: bit errors | 0 | | | 0 | | | CI |
-| low_clock_fast_hot: bit errors after 1 ms of low clock | 0 | | | 0 | | | CI |
+| whole_typical, whole_corners: bit errors | 0 | stopped at 14.11 us (NaN) | stopped at 27 ns (NaN) | stopped at its first time point (NaN) | stopped at 12.07 us (NaN) | stopped at 74 ns (NaN) | extracted |
+| pattern_slow_cold, access_slow_cold | 0, 1.5 us | | not measured (NaN) | | | | extracted |
+| macro_iterations: iterations a cycle | 400 | not measured | not measured | not measured | not measured | not measured | extracted |
+| pattern_040: bit errors (stretch, 0.40 V) | 0 | stopped at 16 ns (NaN) | | | | | extracted |
+| leakage_fast_hot, leakage_typical: array leakage (pA a bit) | 400, 100 | 4.68 | | 363.73 | | | extracted |
+| leakage_periphery: periphery leakage (nA) | reported | 31.34 | | 336.88 | | | extracted |
+| hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | schematic |
+| sa_offset: sigma (mV) | 15 | 9.74 | 9.62 | 9.90 | 9.63 | 9.86 | schematic |
+| active_power (nW) | 250 | stopped at 12.02 us (NaN) | | | | | extracted |
+| lone_read_fast_hot, low_clock_fast_hot: bit errors | 0 | | | stopped at 2.009 us (NaN) | | | extracted |
+| booster_droop: droop at code 7 (mV) | 20 | 1.44 | 0.47 | 14.73 | 0.88 | 3.73 | schematic |
+| booster_step_code7: step at code 7 (mV) | 150 | | 246.8 | | 235.3 | 219.4 | schematic |
+| column_read: read errors (`signoff/doolim_column.toml`) | 0 | 0 | 0 | 0 | | | extracted |
 
-At slow_cold the first calibration access raises WL15 too late for SAE to fire before the rising edge, so every code fails and the run ends at CAL_FAIL after 34 cycles. The runs marked NaN stopped with "timestep too small" (`doc/design_notes.md`). The macro run at typical ran 98 min on one thread for 79 cycles, 176,547 iterations and 44,497 time points, so 2,235 iterations and 75 s a cycle with eight runs sharing the machine. Active power includes the 10 fF that the bench adds to every node (cshunt), so it reads high.
-
-In that CI run `.ci/run` itself exited 1, because it compared the whole last line of `signoff run` with the bare words SIGNOFF OPEN. The comparison now takes the verdict at the start of the line. The same run also met active_power while the row was still on the pending list, and the row has been removed since. Neither change was followed by another whole CI run.
+Every run marked NaN stopped with "timestep too small" and NaN in the Newton solution. The 10 fF that `cshunt` once put on every node hid this, and it is not in any deck now. What was tried, and why the cause lies in how ngspice evaluates the kit's compiled PSP model, is in `doc/design_notes.md` (NaN without cshunt). The leakage bench holds the clock stopped high or low for its whole run with no clock edge, and it runs through.
 
 Only the selected row is lifted by the booster. At 0.45 V code 7 lifts its WWL by 235.7 mV at sf_cold and 247.4 mV at slow_cold, about 36 mV a code from code 2 on, and the droop at code 7 is at most 14.8 mV, at fast_hot (`make booster` on 2026-12-25). Over 100 mismatch samples the boost that a write needs has a sigma of 20.1 mV at sf_cold, so two guard units are kicked on every write outside word 31 (`make write_margin`, `doc/booster.md`).
+
+The read state (WL high, WWL low) has almost no static margin. Over 100 samples its read_mv, mean minus three sigma, is -18.8 mV at typical, 61.3 mV at slow_cold, -27.1 mV at fast_hot, -12.4 mV at sf_cold and -13.3 mV at fs_hot (`make read_margin`, 2026-12-25). A stored 0 is therefore held by its charge while a row is read, and over the longest read state (2 us) it rises at most 47.3 mV at fast_hot in 20 samples (`make read_drift`, `doc/studies.md`).
+
+The mismatch studies (`doc/studies.md`) found two design limits that stay open. At slow_cold, 0.58 % of macros would hold a bit that misreads with the present replica, against the 0.1 % target, and the smallest replica that meets the target gives an access of about 1.69 us (estimate). With mismatch the array leakage at fast_hot was 426 to 982 pA a bit over five samples, against 363.7 pA nominal.
 
 Open items, with their reasons, are in `signoff/pending`.
 
