@@ -46,7 +46,7 @@ The macro bench now starts at full supply with every cell in a seeded random sta
 
 The macro, leakage and lone decks stopped a few nanoseconds after the first falling clock edge (2.009 us) with "timestep too small". With `set ngdebug` every node of the Newton solution was NaN, so the reported node meant nothing. The failure did not depend on gmin, rshunt, pivtol or the KLU solver, and a maximum step of 2 ns avoided it at about 160 s of CPU a cycle. The precharge turns on at that edge and pulls every bitline from near 0 V to VDDA, while many internal stack nodes of the cells have almost no capacitance.
 
-Capacitance on any of several groups of nodes moved the failure away in a bisection of the lone deck at fast_hot, so no single node or device is to blame. The macro, power, leakage and lone decks therefore set `cshunt=1e-14`, a 10 fF capacitor from every node to ground. With 1 fF or 0.1 fF the lone deck still stopped at 2.009 us, and with `reltol=1e-4` it stopped at the second falling edge (1004 us). The added capacitance makes every node slower and every transition cost more, so access time and active power from these benches are pessimistic. The snm and offset benches do not need it and run without it.
+Capacitance on any of several groups of nodes moved the failure away in a bisection of the lone deck at fast_hot, so no single node or device is to blame. The macro, power, leakage and lone decks therefore set `cshunt=1e-14`, a 10 fF capacitor from every node to ground. With 1 fF or 0.1 fF the lone deck still stopped at 2.009 us, and with `reltol=1e-4` it stopped at the second falling edge (1004 us). The added capacitance makes every node slower and every transition cost more, so access time and active power from these benches are pessimistic. The snm and offset benches do not need it and run without it. cshunt has since been removed from every deck (NaN without cshunt, below).
 
 ## Maximum step of 200 ns
 
