@@ -28,7 +28,7 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 
 ## Results
 
-"CI" below is `.ci/run` on a clean clone of commit b59e491 with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (5 of 19 specification items met, the planted fault caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 37.5 min on the 8-core machine, and its processes used 6,976 s of CPU (1.94 h). "Extracted" marks a figure from a bench that simulates the extracted column, and "schematic" one from schematics with estimated wire loads only.
+"CI" below is `.ci/run` on a clean clone of commit 0ffda1a with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (5 of 19 specification items met, the planted fault caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 29.7 min on the 8-core machine, and its processes used 6,810 s of CPU (1.89 h). An earlier clean-clone run of commit b59e491 gave the same figures in 37.5 min, with other simulations sharing the machine. "Extracted" marks a figure from a bench that simulates the extracted column, and "schematic" one from schematics with estimated wire loads only.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
