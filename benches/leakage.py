@@ -22,8 +22,6 @@ PATTERNS = {
 }
 CLASSES = {"uniform": ("zeros", "ones"), "checkerboard": ("checker", "inverse")}
 STOPS = ("high", "low")
-
-
 REGISTERS = ["ffce", "ffwe"] + [f"ffa{bit}" for bit in range(5)] + [f"ffd{bit}" for bit in range(8)]
 
 
@@ -114,8 +112,8 @@ def measure(arguments):
     if not all(names.values()):
         raise MeasureError("SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_PROCESS must be set")
     vdd = supply(None)
-    currents = {}
     stop_us = settle_us(names["PROCESS"])
+    currents = {}
     for pattern in PATTERNS:
         progress(f"leakage: {pattern}, clock stopped high and low for {stop_us} us each")
         values = {}

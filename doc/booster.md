@@ -176,7 +176,7 @@ Both runs gave the same figures again after main (commit 6e3e5e7) was merged in.
 
 ## Macro run
 
-The whole macro at typical (`signoff sim signoff/doolim.toml macro --corner typical`, 2026-12-25) stopped with "timestep too small" 9 ns after the falling clock edge at 14 us, while the precharge of the first calibration write starts and before any wordline rises, so it shows neither a boosted write nor a read. That write is at code 0 to word 31, so neither the bank nor the guard is kicked in it. The run stopped at the same point before and after main (commit 6e3e5e7, without cshunt) was merged in (`--out /work/exp/booster_run` and `/work/exp/booster_run_merged`). An export of main at commit 526f84d stopped in the same access at 14.26 us. The stop depends on the step sequence (design notes, NaN without cshunt), so the difference in time shows nothing about the row rails either way. The runs before the merge had one guard unit.
+The whole macro at typical (`signoff sim signoff/doolim.toml macro --corner typical`, 2026-12-25) stopped with "timestep too small" 9 ns after the falling clock edge at 14 us, while the precharge of the first calibration write starts and before any wordline rises, so it shows neither a boosted write nor a read. That write is at code 0 to word 31, so neither the bank nor the guard is kicked in it. The run stopped at the same point before and after main (commit 6e3e5e7, without cshunt) was merged in (`--out /work/exp/booster_run` and `/work/exp/booster_run_merged`). An export of main at commit 526f84d stopped in the same access at 14.26 us. The stop depends on the step sequence (design notes, NaN in the unshunted runs), so the difference in time shows nothing about the row rails either way. The runs before the merge had one guard unit.
 
 ## Write margin
 

@@ -29,4 +29,4 @@ At fast_cap_wcs the snm bench runs at 0.45 V like every hold_snm run, so it equa
 
 ## Not run
 
-The timing, decoder, I/O and calibration blocks have no bench of their own. They are simulated only in the macro bench, which stops with NaN at every corner without cshunt (`doc/design_notes.md`, NaN without cshunt), so they were not taken to the crossings.
+The timing, decoder, I/O and calibration blocks have no bench of their own. They are simulated only in the macro bench, which stops with NaN at every corner without cshunt (`doc/design_notes.md`, NaN in the unshunted runs), so they were not taken to the crossings.

@@ -46,7 +46,7 @@ The macro bench now starts at full supply with every cell in a seeded random sta
 
 The macro, leakage and lone decks stopped a few nanoseconds after the first falling clock edge (2.009 us) with "timestep too small". With `set ngdebug` every node of the Newton solution was NaN, so the reported node meant nothing. The failure did not depend on gmin, rshunt, pivtol or the KLU solver, and a maximum step of 2 ns avoided it at about 160 s of CPU a cycle. The precharge turns on at that edge and pulls every bitline from near 0 V to VDDA, while many internal stack nodes of the cells have almost no capacitance.
 
-Capacitance on any of several groups of nodes moved the failure away in a bisection of the lone deck at fast_hot, so no single node or device is to blame. The macro, power, leakage and lone decks therefore set `cshunt=1e-14`, a 10 fF capacitor from every node to ground. With 1 fF or 0.1 fF the lone deck still stopped at 2.009 us, and with `reltol=1e-4` it stopped at the second falling edge (1004 us). The added capacitance makes every node slower and every transition cost more, so access time and active power from these benches are pessimistic. The snm and offset benches do not need it and run without it. cshunt has since been removed from every deck (NaN without cshunt, below).
+Capacitance on any of several groups of nodes moved the failure away in a bisection of the lone deck at fast_hot, so no single node or device is to blame. The macro, power, leakage and lone decks therefore set `cshunt=1e-14`, a 10 fF capacitor from every node to ground. With 1 fF or 0.1 fF the lone deck still stopped at 2.009 us, and with `reltol=1e-4` it stopped at the second falling edge (1004 us). The added capacitance makes every node slower and every transition cost more, so access time and active power from these benches are pessimistic. The snm and offset benches do not need it and run without it. cshunt has since been removed from every deck (NaN in the unshunted runs, below).
 
 ## Maximum step of 200 ns
 
@@ -84,7 +84,7 @@ The replica pair that ends the precharge (RPL, RPLB in doolim_timing) floats onc
 
 The detector now sets a latch (Xpdl1, Xpdl2, two NOR gates), which the high half of the clock clears like the done latch. The precharge and the access take the latched state, so a leaking replica pair cannot restart the precharge, and one precharge per access is guaranteed. The latch adds one NOR delay to the end of the precharge and two to the start of the access.
 
-## NaN without cshunt
+## NaN in the unshunted runs
 
 The `cshunt` option added 10 fF from every node to ground, 2,504 capacitors that the circuit does not have, so it was removed from the macro, power, leakage and lone decks. Without it the macro runs stop with "timestep too small" again, and the cause is in the simulator and the model rather than in one node of the circuit.
 
