@@ -1,6 +1,12 @@
 * Doolim lone-cell read and low-clock hold
 .include ../netlist/doolim_macro.inc
 
+* Charge tolerance
+* The default chgtol (1e-14 C) is far above the charge on a latch's stack node, so the
+* step control lets a latch pass its metastable point inside one step and Newton
+* diverges there. At 1e-16 the run goes through.
+.options chgtol=1e-16
+
 * Supplies
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
@@ -34,7 +40,8 @@ Cq7 q7 0 3f
 .control
 save v(vdd) v(clk) v(xmacro.pre_n) v(xmacro.bl0) v(xmacro.blb0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.wl0) v(xmacro.wwl0)
 + v(xmacro.xarr.xcol0.xcell0_q) v(xmacro.xarr.xcol1.xcell0_q) v(xmacro.xarr.xcol2.xcell0_q) v(xmacro.xarr.xcol3.xcell0_q) v(xmacro.xarr.xcol4.xcell0_q) v(xmacro.xarr.xcol5.xcell0_q) v(xmacro.xarr.xcol6.xcell0_q) v(xmacro.xarr.xcol7.xcell0_q) v(xmacro.xarr.xcol8.xcell0_q) v(xmacro.xarr.xcol9.xcell0_q) v(xmacro.xarr.xcol10.xcell0_q) v(xmacro.xarr.xcol11.xcell0_q) v(xmacro.xarr.xcol12.xcell0_q) v(xmacro.xarr.xcol13.xcell0_q) v(xmacro.xarr.xcol14.xcell0_q) v(xmacro.xarr.xcol15.xcell0_q)
-tran 50n 1006u 0 1u uic
+* The 10 ps step sets a small first time step for the start from uic.
+tran 0.01n 1006u 0 1u uic
 
 * Word 0 must read FF and word 1 00
 meas tran supply find v(vdd) at=1u

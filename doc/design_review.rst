@@ -279,9 +279,13 @@ run that covers it. Where that run does not reach its figure, the row is on the 
      - The macro run cost 2,235 iterations a cycle, and some corners stopped with NaN.
      - high
      - Every device was evaluated at the last accepted point of a failing run and all were
-       finite, so the NaN comes from Newton iterates. The attempts are listed in
-       ``doc/design_notes.md``. No cure that keeps the kit and ngspice unchanged was found.
-     - Row macro_iterations (pending).
+       finite, so the NaN comes from Newton iterates. The first failing step at fast_hot was
+       traced to the keeper stack nodes of seven input registers, where the Newton matrix is
+       close to singular while the latches pass their metastable point. A charge tolerance of
+       1e-16 C carries the runs through at about 3,100 to 3,500 iterations a cycle, which the
+       lone bench affords and the macro and power benches do not. The attempts are listed in
+       ``doc/design_notes.md``.
+     - Rows macro_iterations (pending), lone_read_fast_hot and low_clock_fast_hot.
    * - F11
      - The calibration search writes 00 and FF instead of a checkerboard and its inverse.
      - medium

@@ -46,7 +46,7 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 | booster_step_code7: step at code 7 (mV) | 150 | | 246.8 | | 235.3 | 219.4 | schematic |
 | column_read: read errors (`signoff/doolim_column.toml`) | 0 | 0 | 0 | 0 | | | extracted |
 
-Every run marked NaN stopped with "timestep too small" and NaN in the Newton solution. The 10 fF that `cshunt` once put on every node hid this, and it is not in any deck now. What was tried, and why the cause lies in how ngspice evaluates the kit's compiled PSP model, is in `doc/design_notes.md` (NaN in the unshunted runs). The leakage bench holds the clock stopped high or low for its whole run with no clock edge, and it runs through.
+Every run marked NaN stopped with "timestep too small" and NaN in the Newton solution. The 10 fF that `cshunt` once put on every node hid this, and it is not in any deck now. What was tried, and why the cause lies in how ngspice evaluates the kit's compiled PSP model, is in `doc/design_notes.md` (NaN in the unshunted runs, and Newton step of 2.4 kV at the input registers' keepers). A charge tolerance of 1e-16 C (chgtol) carries a run through, at about 3,100 to 3,500 iterations a cycle. The lone bench, with two accesses, uses it. The macro and power benches, with about 105 and 80 cycles, would take hours a corner with it, so they keep the default and stop in CI. The leakage bench holds the clock stopped high or low for its whole run with no clock edge, and it runs through.
 
 Only the selected row is lifted by the booster. At 0.45 V code 7 lifts its WWL by 235.7 mV at sf_cold and 247.4 mV at slow_cold, about 36 mV a code from code 2 on, and the droop at code 7 is at most 14.8 mV, at fast_hot (`make booster` on 2026-12-25). Over 100 mismatch samples the boost that a write needs has a sigma of 20.1 mV at sf_cold, so two guard units are kicked on every write outside word 31 (`make write_margin`, `doc/booster.md`).
 

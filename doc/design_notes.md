@@ -107,4 +107,45 @@ Runs of 42 us (ten cycles) were tried at typical, fast_hot and slow_cold, all wi
 
 Earlier rounds (notes above) tried gmin, rshunt, pivtol, KLU, reltol 1e-4, maxord 1, trapezoidal integration, breakpoint combs and several maximum steps, with the same outcome. A copy of the kit's cards with `swigate = 0` avoided the NaN in one case, but the kit's models are used unchanged.
 
-No setting that keeps the kit's models and the simulator unchanged has run the macro through calibration at any corner without cshunt. The whole-circuit rows and the run-time row therefore stay on the pending list with this record. A simulator that restores the last accepted solution before it retries a failed step would remove the cause.
+No setting that keeps the kit's models and the simulator unchanged has run the macro through calibration at any corner without cshunt. The whole-circuit rows and the run-time row therefore stay on the pending list with this record. The next note traces the first failing step and tries a simulator that restores the last accepted solution before it retries.
+
+## Newton step of 2.4 kV at the input registers' keepers
+
+The fast_hot run that starts from an operating point with the cells' `.ic` stopped at 12.04 us, 40 ns after a rising edge, where the calibration logic changes CE, WE and A0 to A4 together. A build of ngspice-45 with print statements in the Newton loop and the KLU solve showed the failing step. It was built from the ngspice sources beside the project for this diagnosis only, and it is neither committed nor used by any bench.
+
+The seven registers whose D input changed have their masters transparent, and the stack node of each master keeper (MASTER_KEEP_P, between XMPKM1 and XMPKM2 of doolim_dffn) was in mid-swing. From the converged point at 12.0446 us, the first Newton iterate of the next step (3.3 ns) moved that node in all seven registers from 0.42 V to 2,416 V. The linear solve was exact to a relative residual of 3e-13. A full factorization with fresh pivots, forced whenever KLU's refactorization showed pivot growth, did not change the outcome. The step therefore comes from the Jacobian itself. In the node's row the diagonal was 1.75e-7 S, against couplings of up to 2.1e-6 S, so seven latches passing their metastable point inside one 3 ns step leave the Newton matrix close to singular. By iteration 39 every node was NaN, and every retry started from there.
+
+The step was that long because the truncation test cannot see such a node. Its charge is about 5e-17 C, far below chgtol (1e-14 C), and chgtol sets the floor of the charge tolerance at reltol times chgtol over the step, about 10 nA at a 1 ns step.
+
+Each run below is a copy of a macro deck as signoff wrote it, run by hand for 42 us (ten cycles) with only the options or the tran line changed, and none adds capacitance. The typical and fast_hot runs start from an operating point with the cells' `.ic` on the schematic column. The slow_cold run and the second fast_hot run start with `uic` on the extracted column.
+
+| Attempt | typical | fast_hot | slow_cold, extracted, `uic` |
+|---|---|---|---|
+| dac_bridge edges of 5 ns instead of 1 ns | stopped at 12.05 us | stopped at 12.04 us | |
+| Debug build: full factorization when KLU's refactorization shows pivot growth | | stopped at 12.04 us | |
+| Debug build: last accepted solution restored before each retry | ran through, 17 restores, 13,938 iterations | ran through, 4 restores, 13,000 iterations | stopped at 30.13 us after 23 restores |
+| chgtol 1e-15 | stopped at 18.21 us | stopped at 32.04 us | |
+| chgtol 1e-15, xtrtol 7 | stopped at 14.01 us | stopped at 38.05 us | |
+| chgtol 3e-16, xtrtol 7 | stopped at 26.30 us | ran through, 20,453 iterations | |
+| chgtol 1e-16 | ran through, 36,925 iterations, 1,236 s | ran through, 32,130 iterations, 1,063 s | |
+| chgtol 1e-16, tran step 10 ps with `uic` | | extracted: stopped at 36.04 us | ran through, 32,899 iterations, 1,150 s |
+
+A tran step of 10 ps (`tran 0.01n`), which sets the first time step, together with chgtol 1e-16 gets the `uic` runs past their first time points, where the bench stopped before. With the 10 ps step alone the extracted fast_hot run stopped at 12.04 us, and slow_cold still stopped at 26 ns. A smaller chgtol makes a failure rarer, but no value removed it at every corner, and at 1e-16 a cycle costs about 3,100 to 3,500 iterations and 100 to 120 s. A macro run of calibration and pattern is about 105 cycles, so it would take about three hours a corner, against the 400 iterations a cycle of the macro_iterations row and CI's 120 minutes. Even the build that restores the last accepted solution needed about 1,240 to 1,330 iterations a cycle. The macro, power and pattern_040 benches therefore keep the default tolerance and stop with NaN in CI, and their rows stay on the pending list with this record.
+
+The slow_cold run with chgtol 1e-16 is the first whole-circuit run at slow_cold without cshunt. Calibration stepped from code 0 to code 1, and in every access WL rose about 733 ns after the falling edge and SAE0 fired about 1,594 ns after it. The access at slow_cold is therefore already longer than the 1.5 us of access_slow_cold before Q is latched.
+
+## Slow control path at slow_cold
+
+A 17 us macro run at slow_cold with chgtol 1e-16 and the extracted column (`signoff sim signoff/doolim.toml macro --corner slow_cold` with the bench's tolerance and stop time changed by hand) timed the first calibration access from the falling edge:
+
+| Event | Time after the falling edge (ns) |
+|---|---|
+| START high | 135 |
+| PRE_N low | 208 |
+| Replica pair RPL at 90 % of VDDA | 312 |
+| PRDONE high | 395 |
+| PRE_N high | 474 |
+| WL15 high | 687 |
+| SAE0 high | 1,538 |
+
+The replica pair charges in about 100 ns. The gates around it take most of the time: 135 ns from CLK to START, 83 ns in the detector near VDDA, 79 ns from PRDONE to the end of the precharge and 213 ns from there to the wordline, through the replica row and the row driver. WL to SAE0 (851 ns) is set by the replica bitline, which the read yield already wants later. At fs_hot the same access had WL at 110 ns and SAE0 at 149 ns. The control gates need sizing for slow_cold, so that START, the precharge and the wordline together stay within about 250 ns, before access_slow_cold can be met.
