@@ -28,7 +28,7 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 
 ## Results
 
-"CI" below is `.ci/run` on a clean clone of commit 0ffda1a with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (5 of 19 specification items met, the planted fault caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 29.7 min on the 8-core machine, and its processes used 6,810 s of CPU (1.89 h). An earlier clean-clone run of commit b59e491 gave the same figures in 37.5 min, with other simulations sharing the machine. "Extracted" marks a figure from a bench that simulates the extracted column, and "schematic" one from schematics with estimated wire loads only.
+"CI" below is `.ci/run` on a clean clone of commit 1205d97 with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (7 of 19 specification items met, the planted fault caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 30.0 min on the 8-core machine, and its processes used 7,092 s of CPU (1.97 h). The macro, power and leakage figures are the same as in the earlier clean-clone runs of 0ffda1a and 5cf5ac8. "Extracted" marks a figure from a bench that simulates the extracted column, and "schematic" one from schematics with estimated wire loads only.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 | hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | schematic |
 | sa_offset: sigma (mV) | 15 | 9.74 | 9.62 | 9.90 | 9.63 | 9.86 | schematic |
 | active_power (nW) | 250 | stopped at 12.02 us (NaN) | | | | | extracted |
-| lone_read_fast_hot, low_clock_fast_hot: bit errors | 0 | | | stopped at 2.009 us (NaN) | | | extracted |
+| lone_read_fast_hot, low_clock_fast_hot: bit errors | 0 | | | 0, 0 | | | extracted |
 | booster_droop: droop at code 7 (mV) | 20 | 1.44 | 0.47 | 14.73 | 0.88 | 3.73 | schematic |
 | booster_step_code7: step at code 7 (mV) | 150 | | 246.8 | | 235.3 | 219.4 | schematic |
 | column_read: read errors (`signoff/doolim_column.toml`) | 0 | 0 | 0 | 0 | | | extracted |

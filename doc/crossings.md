@@ -24,9 +24,10 @@ The runs below were made on 2026-12-25 with the commands named in each row. The 
 | Booster, `booster` | step at code 7 (mV) | 205.2 | 268.0 | 232.7 | 150 at 0.45 V (project row) |
 | Booster, `booster` | droop at code 7 (mV) | 13.8 | 13.0 | 0.5 | 20 (project row) |
 | Booster, `booster` | step at code 1 (mV) | -1.4 | 2.2 | 22.1 | none |
+| Timing, decoder, I/O and array, `lone` | read errors, hold errors after 1 ms of low clock | 0, 0 | 0, 0 | word 1 not at Q 1.9 us after the edge | 0 at fast_hot (project rows) |
 
-At fast_cap_wcs the snm bench runs at 0.45 V like every hold_snm run, so it equals fast_hot_045: the bitcell has no passive device. The read-state margin is negative at the fast corners, as at fast_hot (finding F12, `doc/studies.md`). No block stopped working or missed a limit at these crossings. Code 1 adds nothing at the fast crossings, as at fast_hot (`boost_code1_fast_hot` on the pending list).
+At fast_cap_wcs the snm bench runs at 0.45 V like every hold_snm run, so it equals fast_hot_045: the bitcell has no passive device. The read-state margin is negative at the fast corners, as at fast_hot (finding F12, `doc/studies.md`). The lone runs (`signoff sim studies/crossings.toml lone --corner fast_hot_045`, and likewise for the other two, at commit 1205d97) take the timing, decoder and I/O blocks through two reads of the extracted column, with chgtol 1e-16 as in CI. At slow_cap_bcs the wordline rose 650 ns after the second falling edge, and Q had not changed 1.9 us after it, when the bench reads it. This is the slow control path of slow_cold (`doc/design_notes.md`, Slow control path at slow_cold) and not a fault of the passives. The lone bench's rows are held at fast_hot only. Apart from that read, no block stopped working or missed a limit at these crossings. Code 1 adds nothing at the fast crossings, as at fast_hot (`boost_code1_fast_hot` on the pending list).
 
 ## Not run
 
-The timing, decoder, I/O and calibration blocks have no bench of their own. They are simulated only in the macro bench, which stops with NaN at every corner without cshunt (`doc/design_notes.md`, NaN in the unshunted runs), so they were not taken to the crossings.
+The calibration block has no bench of its own, and the write path is only exercised in the macro bench, which stops with NaN in CI (`doc/design_notes.md`, NaN in the unshunted runs). Writes and the calibration logic were therefore not taken to the crossings.
