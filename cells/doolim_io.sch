@@ -351,14 +351,14 @@ C {lab_pin.sym} 8380 250 0 0 {name=l213 lab=LATCH_N}
 C {lab_pin.sym} 8420 220 0 0 {name=l214 lab=KEEP_N}
 C {lab_pin.sym} 8420 250 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 8420 280 0 0 {name=l216 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8800 -200 0 0 {name=MPQ l=0.25u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inverter size} 8860 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8800 -200 0 0 {name=MPQ l=0.25u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3x: drives the Q pin} 8860 -230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8780 -200 0 0 {name=l217 lab=LATCH_N}
 C {lab_pin.sym} 8820 -230 0 0 {name=l218 lab=VDD}
 C {lab_pin.sym} 8820 -200 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} 8820 -170 0 0 {name=l220 lab=Q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8800 -50 0 0 {name=MNQ l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverter size} 8860 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8800 -50 0 0 {name=MNQ l=0.25u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3x: drives the Q pin} 8860 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8780 -50 0 0 {name=l221 lab=LATCH_N}
 C {lab_pin.sym} 8820 -80 0 0 {name=l222 lab=Q}
 C {lab_pin.sym} 8820 -50 0 0 {name=l223 lab=VSS}

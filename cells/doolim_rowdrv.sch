@@ -45,13 +45,13 @@ C {lab_pin.sym} 980 -200 0 0 {name=l17 lab=WLEN}
 C {lab_pin.sym} 1020 -230 0 0 {name=l18 lab=KB}
 C {lab_pin.sym} 1020 -200 0 0 {name=l19 lab=VBOOST}
 C {lab_pin.sym} 1020 -170 0 0 {name=l20 lab=WLB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNB1 l=0.18u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L=0.18: WLB down in 20 ns at slow_cold} 860 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNB1 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.25: 2.3x the current of L=0.18 at slow_cold (RSCE)} 860 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 0 0 0 {name=l21 lab=SEL}
 C {lab_pin.sym} 820 -30 0 0 {name=l22 lab=WLB}
 C {lab_pin.sym} 820 0 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 30 0 0 {name=l24 lab=NB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MNB2 l=0.18u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MNB2 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 150 0 0 {name=l25 lab=WLEN}
 C {lab_pin.sym} 1020 120 0 0 {name=l26 lab=NB}
 C {lab_pin.sym} 1020 150 0 0 {name=l27 lab=VSS}

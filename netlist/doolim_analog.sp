@@ -7,7 +7,8 @@
 
 * Input buffers
 Xbclk1 CLK CLKI VDD VSS doolim_inv
-Xbclk2 CLKI CLKC VDD VSS doolim_inv
+* CLKC clocks sixteen registers and the timing block, so it gets a driver.
+Xbclk2 CLKI CLKC VDD VSS doolim_drv
 Xbce1 CE CEI VDD VSS doolim_inv
 Xbce2 CEI CEC VDD VSS doolim_inv
 Xbwe1 WE WEI VDD VSS doolim_inv
@@ -50,11 +51,6 @@ Xtim CLKC CEC WEC A0C A1C A2C A3C A4C D0C D1C D2C D3C D4C D5C D6C D7C SD0 SD1
 + PRE_N ACCW WLEN WRPH_N SAE0 SAE0_N SAE1 SAE1_N WDEN QLAT BOOST
 + AR0 AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VBOOST VDDA VDD VSS doolim_timing
 
-* Sense done
-Xsd OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15
-+ OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 OUTB12 OUTB13 OUTB14 OUTB15
-+ SD0 SD1 VDD VSS doolim_sdone
-
 * Row decoder and drivers
 Xdec AR1 AR2 AR3 AR4 ACCW WLEN WRPH_N
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -73,15 +69,14 @@ Xgd4 GUARD_N GUARD VDD VSS doolim_inv
 * Wordline booster
 Xbst BOOST GUARD CODE0C CODE1C CODE2C VBOOST VDD VSS doolim_booster
 
-* Array
+* Array, with the sense-done detector
 Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + PRE_N SAE0 SAE0_N SAE1 SAE1_N
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15
-+ OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 OUTB12 OUTB13 OUTB14 OUTB15
-+ VDDA VDD VSS doolim_array
++ SD0 SD1 VDDA VDD VSS doolim_array
 
 * Column I/O, one per bit
 Xio0 BL0 BLB0 BL1 BLB1 OUT0 OUT1 AR0 DR0 WDEN QLAT Q0 VDD VSS doolim_io

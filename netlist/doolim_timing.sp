@@ -30,7 +30,9 @@ Xwen WER WERN VDD VSS doolim_inv
 Xa0n AR0 AR0N VDD VSS doolim_inv
 
 * Clock phases
-Xclkb CLK CLKB VDD VSS doolim_inv
+* CLKB is on the access path and carries the latch, the request gate and the replica
+* reset, so it gets a driver.
+Xclkb CLK CLKB VDD VSS doolim_drv
 Xclkh CLKB CLKH VDD VSS doolim_inv
 
 * Access request, for the low half of the clock
@@ -74,7 +76,7 @@ Xpdl2 CLKH PDN PDL VDD VSS doolim_nor2
 
 * Precharge while the access has started, the replica is not yet up and no wordline is on
 Xpr1 START PDN RWLL PREA VDD VSS doolim_nand3
-Xpr2 PREA PREB VDD VSS doolim_inv
+Xpr2 PREA PREB VDD VSS doolim_drv
 Xpr3 PREB PRE_N VDD VSS doolim_drv
 Xpr4 PREB PRE_N VDD VSS doolim_drv
 Xpr5 PREB PRE_N VDD VSS doolim_drv
@@ -83,10 +85,21 @@ Xpr5 PREB PRE_N VDD VSS doolim_drv
 Xac1 START PDL DONEN ACCN VDD VSS doolim_nand3
 Xac2 ACCN ACC VDD VSS doolim_inv
 
-* WWL low until the replica WL is down again, WL only once the replica WWL is down
-Xaw1 ACC RWLH ACCWN VDD VSS doolim_nor2
-Xaw2 ACCWN ACCW VDD VSS doolim_drv
-Xwl1 ACC RWWLL WLENN VDD VSS doolim_nand2
+* Selected WWL low from the start of the precharge until the replica WL is down again
+* The WWL falls through a four-high stack on the boosted rail. Taking it down during
+* the precharge, where WL is still low, keeps that delay out of the access.
+Xaw1 START DONEN SDN VDD VSS doolim_nand2
+Xaw2 SDN SDA VDD VSS doolim_inv
+Xaw3 SDA RWLH ACCWN VDD VSS doolim_nor2
+Xaw4 ACCWN ACCW VDD VSS doolim_drv
+
+* Write drivers only inside the access, until the replica WL is down again
+Xad1 ACC RWLH ACCDN VDD VSS doolim_nor2
+Xad2 ACCDN ACCD VDD VSS doolim_inv
+
+* WL once the precharge is done and the replica WWL is down
+* PDL is set only by a precharge of this low half, so it stands for START here.
+Xwl1 PDL DONEN RWWLL WLENN VDD VSS doolim_nand3
 Xwl2 WLENN WLEN VDD VSS doolim_drv
 
 * Replica row, on the boosted rail like the selected row
@@ -144,7 +157,12 @@ Xsn1 OK0 OK1 RT SENSEDN VDD VSS doolim_nand3
 Xsn2 SENSEDN SENSED VDD VSS doolim_inv
 
 * Read: open the output latch once sensed
-Xql1 SENSED WERN ACC QLA VDD VSS doolim_nand3
+* A read fires both groups, so SD0 and SD1 open the latch directly. RT and the read are
+* combined ahead of the sense-done detector, and SENSED still reaches the replica output
+* latch after the real outputs.
+Xqw1 RT WERN RTWN VDD VSS doolim_nand2
+Xqw2 RTWN RTW VDD VSS doolim_inv
+Xql1 SD0 SD1 RTW QLA VDD VSS doolim_nand3
 Xql2 QLA QLAT VDD VSS doolim_drv
 
 * Write: WWL up with WL once sensed, then the boost once the replica WWL is up
@@ -155,7 +173,7 @@ Xbs1 WRPH RWWLH BSA VDD VSS doolim_nand2
 Xbs2 BSA BOOST VDD VSS doolim_inv
 
 * Write drivers on through the whole write
-Xwe1 ACCW WER WEA VDD VSS doolim_nand2
+Xwe1 ACCD WER WEA VDD VSS doolim_nand2
 Xwe2 WEA WDEN VDD VSS doolim_drv
 
 * Replica output latch and replica write driver, one bit I/O

@@ -16,7 +16,8 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
               | WL[15:0]      |PRE|SAE|WDEN                        | VBOOST
               | WWL[15:0]     |   |   |                             | (row-driver rail)
      +--------v---------------v---v---v------------------------------------------+
-     | doolim_array: 16 x doolim_column (16 bitcells, precharge, write-back SA)   |
+     | doolim_array: 16 x doolim_column (16 bitcells, precharge, write-back SA),  |
+     | and doolim_sdone, the sense-done detector                                  |
      +----------------------------------+----------------------------------------+
                                         | BL, BLB, SA outputs
                           +-------------v-------------+
@@ -52,7 +53,7 @@ Only the selected row is lifted by the booster. At 0.45 V code 7 lifts its WWL b
 
 The read state (WL high, WWL low) has almost no static margin. Over 100 samples its read_mv, mean minus three sigma, is -18.8 mV at typical, 61.3 mV at slow_cold, -27.1 mV at fast_hot, -12.4 mV at sf_cold and -13.3 mV at fs_hot (`make read_margin`, 2026-12-25). A stored 0 is therefore held by its charge while a row is read, and over the longest read state (2 us) it rises at most 47.3 mV at fast_hot in 20 samples (`make read_drift`, `doc/studies.md`).
 
-The mismatch studies (`doc/studies.md`) found two design limits that stay open. At slow_cold, 0.58 % of macros would hold a bit that misreads with the present replica, against the 0.1 % target, and the smallest replica that meets the target gives an access of about 1.69 us (estimate). With mismatch the array leakage at fast_hot was 426 to 982 pA a bit over five samples, against 363.7 pA nominal.
+The mismatch studies (`doc/studies.md`) found two design limits that stay open. At slow_cold, 0.58 % of macros would hold a bit that misreads with the present replica, against the 0.1 % target, and the smallest replica that meets the target gives an access of about 1.65 us with the present control path (estimate: WL at 344 ns, 1,087 ns from WL to SAE and 219 ns from SAE to Q, from the access bench at slow_cold, `doc/design_notes.md`, Slow control path at slow_cold). With mismatch the array leakage at fast_hot was 426 to 982 pA a bit over five samples, against 363.7 pA nominal.
 
 Open items, with their reasons, are in `signoff/pending`.
 
@@ -75,7 +76,7 @@ Open items, with their reasons, are in `signoff/pending`.
 
 ## Operation
 
-A request is sampled by the calibration logic at a rising edge of CLK and driven to the core, which captures CE, WE, A and D at the next falling edge. Each access then runs by itself, and every step ends on a replica of what it waits for. The precharge starts at the falling edge and ends when a replica bitline pair, loaded like a real one, is back at VDDA. A latch holds that state until the next rising edge, so one access has exactly one precharge. The selected row's WWL falls once the replica WL is down and its WL rises once the replica WWL is down. A replica bitline, pulled by four replica read stacks from the replica row, fires the sense amplifiers. A read opens the output latch once every fired sense amplifier has resolved, and a replica output latch ends the access. A write drives the selected columns from the start of the access, fires the sense amplifiers of the eight half-selected columns only, so that they write their own data back, then raises WWL and lifts VBOOST by the step of the locked code. A replica cell written beside the selected row ends the write. A rising edge also ends an access that is still running. Between accesses the precharge is off and the bitlines float, so a stopped clock, high or low, leaves the array in standby.
+A request is sampled by the calibration logic at a rising edge of CLK and driven to the core, which captures CE, WE, A and D at the next falling edge. Each access then runs by itself, and every step ends on a replica of what it waits for. The precharge starts at the falling edge and ends when a replica bitline pair, loaded like a real one, is back at VDDA. A latch holds that state until the next rising edge, so one access has exactly one precharge. The selected row's WWL is taken low from the start of the precharge, while its WL is still low, until the replica WL is down again, and its WL rises once the precharge is done and the replica WWL is down. A replica bitline, pulled by four replica read stacks from the replica row, fires the sense amplifiers. A read opens the output latch once every fired sense amplifier has resolved, and a replica output latch ends the access. A write drives the selected columns from the start of the access, fires the sense amplifiers of the eight half-selected columns only, so that they write their own data back, then raises WWL and lifts VBOOST by the step of the locked code. A replica cell written beside the selected row ends the write. A rising edge also ends an access that is still running. Between accesses the precharge is off and the bitlines float, so a stopped clock, high or low, leaves the array in standby.
 
 After reset the logic writes a checkerboard to word 31, reads it back, then does the same with the inverse, for each code from 0 upward. It locks the lowest code with no wrong bit plus one. If no code passes, or only code 7 does, CAL_FAIL is set and code 7 is locked. User requests are ignored until READY.
 

@@ -149,3 +149,42 @@ A 17 us macro run at slow_cold with chgtol 1e-16 and the extracted column (`sign
 | SAE0 high | 1,538 |
 
 The replica pair charges in about 100 ns. The gates around it take most of the time: 135 ns from CLK to START, 83 ns in the detector near VDDA, 79 ns from PRDONE to the end of the precharge and 213 ns from there to the wordline, through the replica row and the row driver. WL to SAE0 (851 ns) is set by the replica bitline, which the read yield already wants later. At fs_hot the same access had WL at 110 ns and SAE0 at 149 ns. The control gates need sizing for slow_cold, so that START, the precharge and the wordline together stay within about 250 ns, before access_slow_cold can be met.
+
+The control path was then shortened in steps. Each step was timed in a one-read run at slow_cold: the lone bench's deck (extracted column, chgtol 1e-16, 10 ps first step) cut to 5.9 us, with the change applied to its netlist and run by hand. Times are from the falling edge of CLK. The first row is the design as it stood, and each further row adds its change to the rows kept above it.
+
+| Change | WL0 (ns) | SAE0 (ns) | QLAT (ns) | Kept |
+|---|---|---|---|---|
+| As it stood | 654 | 1,508 | 1,735 | |
+| Selected WWL taken down from START, during the precharge, and not from ACC. The write drivers keep an enable from ACC. | 538 | 1,393 | 1,619 | yes |
+| SA foot (MNF1, MNF2) at L = 0.25 um instead of 0.13 um | 654 | 1,510 | 1,716 | no, 19 ns for a redrawn foot |
+| WLEN from the precharge-done latch (PDL, DONEN and the replica WWL) and not from ACC | 494 | 1,351 | 1,577 | yes |
+| CLKB and PREB from doolim_drv | 468 | 1,326 | 1,552 | yes |
+| CLKC from doolim_drv, row-driver WLB stack (MNB1, MNB2) at L = 0.25 um instead of 0.18 um, RT and the read combined ahead of the sense-done detector | 426 | 1,286 | 1,488 | yes |
+| Clock inverters of doolim_dffn twice as wide | 429 | 1,289 | 1,491 | no, the registers load CLKC more |
+| Precharge-done latch of two NAND gates on PRDN, without PRDONE | 456 | 1,315 | 1,517 | no, the NAND input slows PRDN |
+| Output latch opened from SD0 and SD1 directly, Q driver three times as wide | 426 | 1,286 | 1,472 (Q 1,511) | yes |
+| Pull-down of doolim_hinv at L = 0.18 um instead of 0.13 um | 369 | 1,229 | 1,415 (Q 1,454) | yes |
+
+The devices of the cell, the precharge and the sense amplifier are unchanged, so the drawn column stands. WL to SAE0 stays at 860 ns, because the read yield depends on it. At L = 0.13 um the NMOS of doolim_hinv passes 0.23 uA/um at slow_cold, a tenth of an NMOS at L = 0.25 um (reverse short-channel effect), so PRDN fell 44 ns after the replica reached 90 % of VDDA. At L = 0.18 um its static trip point moves from 50 to 66 % of VDD to 45 to 61 % over the five corners (fs_hot to sf_cold, DC sweeps of the cell). In the one-read runs of every corner the replica pair and the bitlines were at VDDA within 1 % when PRE_N rose, so the precharge still ends on a full replica. The same runs gave Q at 425.5 ns (sf_cold), 155.7 ns (fs_hot), 124.4 ns (typical) and 40.8 ns (fast_hot). A doubled doolim_dffn clock inverter and a NAND latch were slower and were dropped.
+
+These one-read runs had the sixteen sense amplifiers on a floating node (see Sense amplifiers on a floating VDD below), so their Q times are too late by the time the output NOR took to rise. With the supply fixed, the access bench (`benches/access.sp`: 00 read from word 1, then FF from word 0, the second read timed from its falling edge, extracted column, chgtol 1e-16) was run once at each corner with `signoff sim signoff/doolim.toml access --corner C` on 2026-12-25:
+
+| Corner | WL0 (ns) | SAE0 (ns) | Q (ns) | Swing at SAE (mV) | Read errors | CPU (s) |
+|---|---|---|---|---|---|---|
+| slow_cold | 343.8 | 1,203.5 | 1,422.6 | 240.1 | 0 | 1,339 |
+| sf_cold | 110.5 | 355.0 | 417.1 | 268.3 | 0 | 1,366 |
+| typical | 56.7 | 96.1 | 121.4 | 402.8 | 0 | 1,254 |
+| fs_hot | 76.7 | 117.2 | 151.7 | 347.8 | 0 | 1,145 |
+| fast_hot | 22.8 | 31.2 | 39.7 | 397.2 | 0 | 1,048 |
+
+The read meets the 1.5 us of access_slow_cold with 77 ns to spare, but not the 1.2 us that the budget aims at. The replica that the read yield wants (Xcrbl 13 um, 1,087 ns from WL to SAE, `doc/studies.md`) would give about 1.65 us with this control path (WL at 344 ns, 1,087 ns to SAE, 219 ns from SAE to Q), so the yield and the access time together need a stronger read path or a smaller sense-amplifier offset, not more control-gate sizing. CI runs the access bench at slow_cold and fs_hot (rows one_read, one_read_access_slow_cold, one_read_swing).
+
+## Sense amplifiers on a floating VDD
+
+A bench of two reads (`benches/access.sp`) failed at slow_cold and fs_hot: once SAE fired, the low bitline fell to 0 V but the high one sank to about 0.32 V, the output NOR stayed low and QLAT never opened. The extracted column alone, with the same SAE and the same stored data, restored its high bitline to VDD and raised OUT within 100 ns. In the macro the head device MPH of column 0 carried 1.3 nA where 300 nA was expected, and its operating point showed its source and bulk at about 0.31 V, while a 0 V source in series with the column's VDD pin carried about 10 pA. `listing e` showed why: every device and capacitor of the columns on VDD was connected to a node `xmacro.{vdd}`, not to `vdd`.
+
+Cause: ngspice 45 counts at most 100 tokens of an X line as nodes (`get_number_terminals` in `src/frontend/inpcom.c`). doolim_array had 104 ports, and its VDD came 103rd. A node past that count whose name is also a `.param` is replaced by the parameter, and signoff's corner header defines `vdd`. So `VDD` on the array's instance line became `{vdd}`, a node of its own inside doolim_analog that nothing drives. Small decks reproduced it: an instance of 100 nodes expanded correctly and one of 101 did not. Every bench that instantiates doolim_analog (macro, power, leakage, lone) has run the sixteen sense amplifiers, their output NORs and the PMOS bulks of the latch on that floating node in every run recorded before this fix. The timing block's replica sense amplifier and every other block were on the real VDD.
+
+Fix: the sense-done detector moved into doolim_array (`netlist/gen_array.py`), so OUTB0 to OUTB15 stay inside and the array has 90 ports. `tests/test_netlist_nodes.py` fails on any X line in `netlist/` or `benches/` with more than 100 nodes.
+
+Consequences: the QLAT and Q times of the step table above were measured with the sense amplifiers on the floating node, so their last step (SAE to Q) is too slow; WL and SAE0 do not depend on it. The leakage and macro figures recorded before this fix include the same fault.

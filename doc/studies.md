@@ -96,7 +96,7 @@ Every setting gives a nominal bitline well over 100 mV at SAE, so the misread fr
 
 ### What this means for the design
 
-At slow_cold the read-yield rule and the access target cannot both be met with the present cell and sense amplifier. The replica of `netlist/doolim_timing.sp` (Xcrbl 11 x 11 um) gives 0.58 % of macros with a bit that misreads, and its nominal WL to SAE of 854 ns is 254 ns over the bitline budget. Its nominal access is about 1.45 us by the budgets, inside the specification's 1.5 us but over the 1.2 us target. Note that the access estimates in this section add the budgets of the other steps to the measured WL to SAE. They are not a measured access time.
+At slow_cold the read-yield rule and the access target cannot both be met with the present cell and sense amplifier. The replica of `netlist/doolim_timing.sp` (Xcrbl 11 x 11 um) gives 0.58 % of macros with a bit that misreads, and its nominal WL to SAE of 854 ns is 254 ns over the bitline budget. Its nominal access is about 1.45 us by the budgets, inside the specification's 1.5 us but over the 1.2 us target. Note that the access estimates in this section add the budgets of the other steps to the measured WL to SAE. They are not a measured access time. A later run of the access bench at slow_cold, with a shortened control path and this replica, measured Q at 1,422.6 ns after the falling edge of the second of two reads (`doc/design_notes.md`, Slow control path at slow_cold).
 
 The replica's own spread is large. Four stacks give a sigma of 0.16 in the logarithm of the replica time, 135 ns at slow_cold, and the latest of 100 samples took 1220 ns, which would put that macro's access near 1.8 us. The replica spread goes as one over the square root of the number of stacks, so sixteen stacks with a four times larger capacitor would halve it. That alone brings the fraction at 11 um from 0.58 % toward 0.34 % (the column for a replica without spread above), which is not enough.
 
