@@ -219,8 +219,10 @@ run that covers it. Where that run does not reach its figure, the row is on the 
      - Four replica read stacks pull the replica bitline RBL, which carries a MIM capacitor
        (``Xcrbl``) that sets the nominal swing at the trip. The macro bench prints swing_mv.
      - column_read_mismatch study (``doc/studies.md``): 269 mV nominal at SAE at slow_cold with
-       the 11 um replica. swing_mv and access_slow_cold are not measured, because the macro
-       runs stop with NaN (pending).
+       the 11 um replica. The access bench (``benches/access.sp``, rows one_read_swing and
+       one_read_access_slow_cold): 240.1 mV at SAE and Q at 1,422.6 ns at slow_cold. The
+       macro bench's swing_mv and access_slow_cold are not measured, because the macro runs
+       stop with NaN (pending).
    * - F2
      - A three-sigma weak read pair needs 1.9 us for 100 mV at slow_cold.
      - high
@@ -240,7 +242,9 @@ run that covers it. Where that run does not reach its figure, the row is on the 
      - high
      - The precharge ends on a replica bitline pair (RPL, RPLB) loaded like a real one, and a
        latch holds its end until the rising edge.
-     - macro bench at slow_cold and fs_hot: not reached (NaN, pending).
+     - access bench at slow_cold and fs_hot: two reads in a row, 0 read errors. The case
+       after a write is in the macro bench at slow_cold and fs_hot: not reached (NaN,
+       pending).
    * - F5
      - A weak cell elsewhere in the array fails its writes at the locked code.
      - high
@@ -260,7 +264,7 @@ run that covers it. Where that run does not reach its figure, the row is on the 
      - The leakage bench had no mismatch.
      - medium
      - A fixed-seed mismatch run of the leakage bench at fast_hot.
-     - leakage mismatch study (``doc/studies.md``): 426 to 982 pA a bit over five samples
+     - leakage mismatch study (``doc/studies.md``): 426 to 1,079 pA a bit over five samples
        against 363.7 pA nominal (``leakage_mismatch_fast_hot`` pending).
    * - F8
      - The sense-amplifier foot resolved 25 fF too slowly for its window at slow_cold.

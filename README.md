@@ -29,31 +29,36 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 
 ## Results
 
-"CI" below is `.ci/run` on a clean clone of commit 1205d97 with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (7 of 19 specification items met, the planted fault caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 30.0 min on the 8-core machine, and its processes used 7,092 s of CPU (1.97 h). The macro, power and leakage figures are the same as in the earlier clean-clone runs of 0ffda1a and 5cf5ac8. "Extracted" marks a figure from a bench that simulates the extracted column, and "schematic" one from schematics with estimated wire loads only.
+"CI" below is `.ci/run` on a clean clone of commit 370b222 with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (10 of 22 specification items met, the planted fault caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 28.0 min on the 8-core machine, and its processes used 9,844 s of CPU (2.73 h). It is the first CI run with the sense amplifiers on VDD: before it, a port-count limit of ngspice left them on a floating node in every bench of the whole macro (`doc/design_notes.md`, Sense amplifiers on a floating VDD), so the periphery leakage and the points where the macro runs stop differ from earlier runs. "Extracted" marks a figure from a bench that simulates the extracted column, and "schematic" one from schematics with estimated wire loads only.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| whole_typical, whole_corners: bit errors | 0 | stopped at 14.11 us (NaN) | stopped at 27 ns (NaN) | stopped at its first time point (NaN) | stopped at 12.07 us (NaN) | stopped at 74 ns (NaN) | extracted |
+| whole_typical, whole_corners: bit errors | 0 | stopped at 34.01 us (NaN) | stopped at 207.5 ns (NaN) | stopped at its first time point (NaN) | stopped at 427.4 ns (NaN) | stopped at 76.5 ns (NaN) | extracted |
 | pattern_slow_cold, access_slow_cold | 0, 1.5 us | | not measured (NaN) | | | | extracted |
-| macro_iterations: iterations a cycle | 400 | not measured | not measured | not measured | not measured | not measured | extracted |
-| pattern_040: bit errors (stretch, 0.40 V) | 0 | stopped at 16 ns (NaN) | | | | | extracted |
+| macro_iterations: iterations a cycle | 400 | not measured (10,679 iterations in 34 us) | not measured | not measured | not measured | not measured | extracted |
+| pattern_040: bit errors (stretch, 0.40 V) | 0 | stopped at 14.38 us (NaN) | | | | | extracted |
 | leakage_fast_hot, leakage_typical: array leakage (pA a bit) | 400, 100 | 4.68 | | 363.73 | | | extracted |
-| leakage_periphery: periphery leakage (nA) | reported | 31.34 | | 336.88 | | | extracted |
+| leakage_periphery: periphery leakage (nA) | reported | 5.65 | | 351.93 | | | extracted |
 | hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | schematic |
 | sa_offset: sigma (mV) | 15 | 9.74 | 9.62 | 9.90 | 9.63 | 9.86 | schematic |
-| active_power (nW) | 250 | stopped at 12.02 us (NaN) | | | | | extracted |
+| active_power (nW) | 250 | stopped at 10.02 us (NaN) | | | | | extracted |
 | lone_read_fast_hot, low_clock_fast_hot: bit errors | 0 | | | 0, 0 | | | extracted |
-| booster_droop: droop at code 7 (mV) | 20 | 1.44 | 0.47 | 14.73 | 0.88 | 3.73 | schematic |
+| one_read: bit errors in two reads | 0 | 0 (by hand) | 0 | 0 (by hand) | 0 (by hand) | 0 | extracted |
+| one_read_access_slow_cold: falling edge to Q (ns) | 1500 | 121.4 (by hand) | 1,422.6 | 39.7 (by hand) | 417.1 (by hand) | 151.7 (by hand) | extracted |
+| one_read_swing: bitline difference at SAE (mV) | 100 | 402.8 (by hand) | 240.1 | 397.2 (by hand) | 268.3 (by hand) | 347.8 | extracted |
+| booster_droop: droop at code 7 (mV) | 20 | 1.44 | 0.47 | 14.73 | 1.10 | 3.73 | schematic |
 | booster_step_code7: step at code 7 (mV) | 150 | | 246.8 | | 235.3 | 219.4 | schematic |
 | column_read: read errors (`signoff/doolim_column.toml`) | 0 | 0 | 0 | 0 | | | extracted |
 
-Every run marked NaN stopped with "timestep too small" and NaN in the Newton solution. The 10 fF that `cshunt` once put on every node hid this, and it is not in any deck now. What was tried, and why the cause lies in how ngspice evaluates the kit's compiled PSP model, is in `doc/design_notes.md` (NaN in the unshunted runs, and Newton step of 2.4 kV at the input registers' keepers). A charge tolerance of 1e-16 C (chgtol) carries a run through, at about 3,100 to 3,500 iterations a cycle. The lone bench, with two accesses, uses it. The macro and power benches, with about 105 and 80 cycles, would take hours a corner with it, so they keep the default and stop in CI. The leakage bench holds the clock stopped high or low for its whole run with no clock edge, and it runs through.
+"By hand" marks the access bench run once at a corner that CI does not run, with `signoff sim signoff/doolim.toml access --corner C` on the same netlist (2026-12-25, `doc/design_notes.md`, Slow control path at slow_cold). CI runs it at slow_cold and fs_hot.
+
+Every run marked NaN stopped with "timestep too small" and NaN in the Newton solution. The 10 fF that `cshunt` once put on every node hid this, and it is not in any deck now. What was tried, and why the cause lies in how ngspice evaluates the kit's compiled PSP model, is in `doc/design_notes.md` (NaN in the unshunted runs, and Newton step of 2.4 kV at the input registers' keepers). A charge tolerance of 1e-16 C (chgtol) carries a run through, at about 3,100 to 3,500 iterations a cycle. The lone and access benches, with two accesses each, use it. The macro and power benches, with about 105 and 80 cycles, would take hours a corner with it, so they keep the default and stop in CI. The leakage bench holds the clock stopped high or low for its whole run with no clock edge, and it runs through.
 
 Only the selected row is lifted by the booster. At 0.45 V code 7 lifts its WWL by 235.7 mV at sf_cold and 247.4 mV at slow_cold, about 36 mV a code from code 2 on, and the droop at code 7 is at most 14.8 mV, at fast_hot (`make booster` on 2026-12-25). Over 100 mismatch samples the boost that a write needs has a sigma of 20.1 mV at sf_cold, so two guard units are kicked on every write outside word 31 (`make write_margin`, `doc/booster.md`).
 
 The read state (WL high, WWL low) has almost no static margin. Over 100 samples its read_mv, mean minus three sigma, is -18.8 mV at typical, 61.3 mV at slow_cold, -27.1 mV at fast_hot, -12.4 mV at sf_cold and -13.3 mV at fs_hot (`make read_margin`, 2026-12-25). A stored 0 is therefore held by its charge while a row is read, and over the longest read state (2 us) it rises at most 47.3 mV at fast_hot in 20 samples (`make read_drift`, `doc/studies.md`).
 
-The mismatch studies (`doc/studies.md`) found two design limits that stay open. At slow_cold, 0.58 % of macros would hold a bit that misreads with the present replica, against the 0.1 % target, and the smallest replica that meets the target gives an access of about 1.65 us with the present control path (estimate: WL at 344 ns, 1,087 ns from WL to SAE and 219 ns from SAE to Q, from the access bench at slow_cold, `doc/design_notes.md`, Slow control path at slow_cold). With mismatch the array leakage at fast_hot was 426 to 982 pA a bit over five samples, against 363.7 pA nominal.
+The mismatch studies (`doc/studies.md`) found two design limits that stay open. At slow_cold, 0.58 % of macros would hold a bit that misreads with the present replica, against the 0.1 % target, and the smallest replica that meets the target gives an access of about 1.65 us with the present control path (estimate: WL at 344 ns, 1,087 ns from WL to SAE and 219 ns from SAE to Q, from the access bench at slow_cold, `doc/design_notes.md`, Slow control path at slow_cold). With mismatch the array leakage at fast_hot was 426 to 1,079 pA a bit over five samples, against 363.7 pA nominal (`make leakage_mismatch` at 370b222).
 
 Open items, with their reasons, are in `signoff/pending`.
 

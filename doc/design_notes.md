@@ -187,4 +187,4 @@ Cause: ngspice 45 counts at most 100 tokens of an X line as nodes (`get_number_t
 
 Fix: the sense-done detector moved into doolim_array (`netlist/gen_array.py`), so OUTB0 to OUTB15 stay inside and the array has 90 ports. `tests/test_netlist_nodes.py` fails on any X line in `netlist/` or `benches/` with more than 100 nodes.
 
-Consequences: the QLAT and Q times of the step table above were measured with the sense amplifiers on the floating node, so their last step (SAE to Q) is too slow; WL and SAE0 do not depend on it. The leakage and macro figures recorded before this fix include the same fault.
+Consequences: the QLAT and Q times of the step table above were measured with the sense amplifiers on the floating node, so their last step (SAE to Q) is too slow; WL and SAE0 do not depend on it. The leakage and macro figures recorded before this fix include the same fault. In the CI of 370b222, the first with the fix, the array leakage at fast_hot stayed at 363.73 pA a bit, the periphery leakage went from 31.34 to 5.65 nA at typical and from 336.88 to 351.93 nA at fast_hot, and the macro runs still stopped with NaN, at 34.01 us at typical (14.11 us before), 207.5 ns at slow_cold, 427.4 ns at sf_cold, 76.5 ns at fs_hot and the first time point at fast_hot.

@@ -6,7 +6,7 @@ Three parts of Doolim depend on matching that the macro bench, which runs withou
 |---|---|---|---|
 | `make column_read_mismatch` | `benches/column_read.py` and `benches/offset.sp` (`studies/column_read.toml`) | 100 at slow_cold and 100 at sf_cold | 4 min (offset) and 43 min (column) |
 | `make replica_sweep` | `benches/column_read.py`, replica only | 50 for each of six replica capacitors at slow_cold | 21 min, and 8 min for the integration |
-| `make leakage_mismatch` | `benches/leakage.py` (`studies/leakage_mismatch.toml`) | 5 at fast_hot | 42 min |
+| `make leakage_mismatch` | `benches/leakage.py` (`studies/leakage_mismatch.toml`) | 5 at fast_hot | 60 min |
 | `make read_drift` | `benches/read_drift.py` (`studies/read_drift.toml`) | 20 at fast_hot and fs_hot | 7 min |
 | `make read_margin` | `benches/snm.py` (`studies/read_drift.toml`) | 100 at each of the five corners | 5 min |
 
@@ -116,23 +116,25 @@ The array budget at fast_hot (400 pA a bit, design target 360 pA) is a mean over
 
 ### Results
 
-Run: `make leakage_mismatch`, 2026-12-25 (02:49 to 03:31 UTC), 5 samples at fast_hot.
+Run: `make leakage_mismatch`, 2026-12-25 (14:03 to 15:03 UTC), 5 samples at fast_hot, at commit 370b222 with `studies/leakage_mismatch.toml` including `signoff/doolim.toml` (its own copy of the cell list lacked doolim_rowrail, and the study stopped at once with "unknown subckt"). This is the first run with the sense amplifiers on VDD (`doc/design_notes.md`, Sense amplifiers on a floating VDD).
 
-| Run | Array (pA a bit) | Periphery (nA) | Clock stop of the figure |
-|---|---|---|---|
-| nominal | 363.71 | 320.67 | high |
-| sample 1 | 981.70 | 519.43 | high |
-| sample 2 | 425.98 | 354.39 | high |
-| sample 3 | 869.83 | 501.86 | low |
-| sample 4 | 434.46 | 361.31 | high |
-| sample 5 | 957.42 | 528.85 | low |
-| mean of the samples | 733.88 | 453.17 | |
+| Run | Array (pA a bit) | Periphery (nA) | Pattern and clock stop of the figure | Patterns with the excess |
+|---|---|---|---|---|
+| nominal | 363.73 | 351.93 | checkerboard, high | none |
+| sample 1 | 662.19 | 585.14 | uniform, high | zeros, high (925.6) |
+| sample 2 | 426.02 | 385.53 | checkerboard, high | none |
+| sample 3 | 790.37 | 546.44 | uniform, low | zeros, ones and checker, low (782.6 to 810.6) |
+| sample 4 | 976.18 | 553.74 | checkerboard, low | every pattern, low (950.0 to 984.8) |
+| sample 5 | 1,079.18 | 685.97 | checkerboard, high | ones, checker and inverse, high (1,067.8 to 1,087.9) |
+| mean of the samples | 786.79 | 551.36 | | |
 
-Every sample is over the 400 pA limit, and the mean of the five is twice the nominal figure. Two samples (2 and 4) sit 17 to 19 % above nominal, which is the rise that the lognormal spread of the cells' off currents predicts. The other three carry about 500 to 600 pA a bit more (130 to 155 nA on VDDA). That excess is nearly the same for all four data patterns, so it does not come from the cells. In sample 1 it is there with the clock stopped high and low, and in samples 3 and 5 only with the clock stopped low (sample 3, checkerboard: 422.6 pA high, 877.8 pA low). A path shared by the whole array and set by the clock level points at the replica structures of `doolim_timing` on VDDA (the precharge replica pair, the replica bitline and the replica write cell). The path has not been found yet.
+Every sample is over the 400 pA limit, and the mean of the five is 2.2 times the nominal figure. Without the excess each sample sits between 379.5 and 440.8 pA a bit, 4 to 21 % over nominal, which is the rise that the lognormal spread of the cells' off currents predicts. Four samples carry about 400 to 680 pA a bit more (100 to 175 nA on VDDA) in some runs of the bench. The excess is nearly the same size in every run where it appears, appears with the clock stopped high in some samples and low in others, and appears or not between data patterns of the same sample (sample 3 has it in three patterns with the clock low and not in the fourth). A current that switches on and off between otherwise alike runs points at a node that settles in one of two states at the start of each run, in a structure shared by the whole array on VDDA (the precharge replica pair, the replica bitline and the replica write cell of `doolim_timing`). The path has not been found yet.
+
+The run before the fix (2026-12-25, 02:49 to 03:31 UTC, with the sense amplifiers on a floating node) gave 363.71 pA nominal and 425.98, 434.46, 869.83, 957.42 and 981.70 pA a bit for the five samples (mean 733.88 pA), with the excess in samples 1, 3 and 5.
 
 An earlier attempt on 2026-12-25 (01:49 to 01:54 UTC) used the leakage bench as it stood before it dropped its clock edges. With mismatch, samples 1 and 2 stopped with "timestep too small" at 46.1 and 46.3 us, 2 us after the clock fell, and gave no figure. Its clock-high stop had already measured 383.6 and 400.8 pA a bit for the all-zeros pattern. That bench no longer exists, and the attempt was stopped.
 
-The leakage row is met by the nominal macro only. With mismatch the array exceeds the specification's 400 pA in every sample, so the row needs both the data-independent path above found and removed and about 10 % taken from the cells' nominal leakage.
+The leakage row is met by the nominal macro only. With mismatch the array exceeds the specification's 400 pA in every sample, so the row needs both the switching path above found and removed and about 10 % taken from the cells' nominal leakage.
 
 ## Read-state drift
 
