@@ -242,7 +242,8 @@ run that covers it. Where that run does not reach its figure, the row is on the 
      - high
      - The precharge ends on a replica bitline pair (RPL, RPLB) loaded like a real one, and a
        latch holds its end until the rising edge.
-     - access bench at slow_cold and fs_hot: two reads in a row, 0 read errors. The case
+     - access bench at slow_cold in CI and at the other four corners by hand: two reads in a
+       row, 0 read errors. The case
        after a write is in the macro bench at slow_cold and fs_hot: not reached (NaN,
        pending).
    * - F5

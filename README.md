@@ -50,7 +50,7 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 | booster_step_code7: step at code 7 (mV) | 150 | | 246.8 | | 235.3 | 219.4 | schematic |
 | column_read: read errors (`signoff/doolim_column.toml`) | 0 | 0 | 0 | 0 | | | extracted |
 
-"By hand" marks the access bench run once at a corner that CI does not run, with `signoff sim signoff/doolim.toml access --corner C` on the same netlist (2026-12-25, `doc/design_notes.md`, Slow control path at slow_cold). CI runs it at slow_cold and fs_hot.
+"By hand" marks the access bench run once at a corner that CI does not run, with `signoff sim signoff/doolim.toml access --corner C` on the same netlist (2026-12-25, `doc/design_notes.md`, Slow control path at slow_cold). CI of 370b222 ran it at slow_cold and fs_hot. Later commits run it at slow_cold only, because the two runs took CI to 2.73 to 2.85 h of CPU, close to its 3 h.
 
 Every run marked NaN stopped with "timestep too small" and NaN in the Newton solution. The 10 fF that `cshunt` once put on every node hid this, and it is not in any deck now. What was tried, and why the cause lies in how ngspice evaluates the kit's compiled PSP model, is in `doc/design_notes.md` (NaN in the unshunted runs, and Newton step of 2.4 kV at the input registers' keepers). A charge tolerance of 1e-16 C (chgtol) carries a run through, at about 3,100 to 3,500 iterations a cycle. The lone and access benches, with two accesses each, use it. The macro and power benches, with about 105 and 80 cycles, would take hours a corner with it, so they keep the default and stop in CI. The leakage bench holds the clock stopped high or low for its whole run with no clock edge, and it runs through.
 

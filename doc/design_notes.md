@@ -177,7 +177,7 @@ These one-read runs had the sixteen sense amplifiers on a floating node (see Sen
 | fs_hot | 76.7 | 117.2 | 151.7 | 347.8 | 0 | 1,145 |
 | fast_hot | 22.8 | 31.2 | 39.7 | 397.2 | 0 | 1,048 |
 
-The read meets the 1.5 us of access_slow_cold with 77 ns to spare, but not the 1.2 us that the budget aims at. The replica that the read yield wants (Xcrbl 13 um, 1,087 ns from WL to SAE, `doc/studies.md`) would give about 1.65 us with this control path (WL at 344 ns, 1,087 ns to SAE, 219 ns from SAE to Q), so the yield and the access time together need a stronger read path or a smaller sense-amplifier offset, not more control-gate sizing. CI runs the access bench at slow_cold and fs_hot (rows one_read, one_read_access_slow_cold, one_read_swing).
+The read meets the 1.5 us of access_slow_cold with 77 ns to spare, but not the 1.2 us that the budget aims at. The replica that the read yield wants (Xcrbl 13 um, 1,087 ns from WL to SAE, `doc/studies.md`) would give about 1.65 us with this control path (WL at 344 ns, 1,087 ns to SAE, 219 ns from SAE to Q), so the yield and the access time together need a stronger read path or a smaller sense-amplifier offset, not more control-gate sizing. CI runs the access bench at slow_cold only (rows one_read, one_read_access_slow_cold, one_read_swing): with fs_hot as well, the CI runs of 370b222 and 49c4100 used 9,844 and 10,274 s of CPU, too close to CI's 3 h.
 
 ## Sense amplifiers on a floating VDD
 
