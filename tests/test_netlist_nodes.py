@@ -46,7 +46,8 @@ def test_flags_an_instance_past_the_limit():
     assert [count for _, count in instances(wide)] == [MOST_NODES + 1]
 
 
-def test_missing_netlist_folder_fails():
+def test_netlists_are_found():
+    # An empty list would leave the check below with no case to run.
     assert (ROOT / "netlist" / "doolim_analog.sp").is_file()
     assert len(project_files()) >= 8
 
