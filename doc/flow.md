@@ -78,6 +78,6 @@ The run below is `signoff sim signoff/doolim.toml flow --corner typical --out /t
 | slack_slow_ns | 0.4284 (setup 498.12, hold 0.4284) | flow_slack_slow, met |
 | slack_fast_ns | 0.1781 (setup 499.27, hold 0.1781) | flow_slack_fast, met |
 
-The worst setup path at both corners runs from `core_q[5]` through its input buffer and four gates to a `core_d` register, against the 500 ns that the Q input delay leaves. The worst hold path at the fast corner is a register's own feedback through two cells. The routed logic has 181 cells (25 `sg13g2_dfrbpq_1` registers, 5 clock buffers and 67 buffers that the flow added for ports and hold) on a core of 5,879 um2, with 47% of it used, in a die of 12,824 um2 (from `6_report.json` of the same flow run by `make flow`).
+The worst setup path at both corners runs from `core_q[5]` through its input buffer and four gates to a `core_d` register, against the 500 ns that the Q input delay leaves. The worst hold path at the fast corner is a register's own feedback through two cells. The routed logic has 181 cells (25 `sg13g2_dfrbpq_1` registers, 5 clock buffers and 67 buffers that the flow added for ports and hold) on a core of 5,879 um2, with 47% of it used, in a die of 12,824 um2 (from `6_report.json` of a run of `make flow`, which printed the same three figures).
 
 `/usr/bin/time -v` around that signoff run measured 75.3 s of user time and 19.6 s of system time, 95 s of CPU in 1 min 30 s of wall time, with a peak of 594 MB. The same measure around `make flow` gave 74 s of CPU in 1 min 10 s. The detailed route takes about 15 s of it, and the rest is spread over the flow's many short steps.
