@@ -35,9 +35,10 @@ module doolim_core #(
   logic [7:0] access_d;
   int         accesses = 0;
 
-  // Read the parameter file, one "name value" pair a line
+  // Read the parameter file, one "name value" pair a line; # starts a comment line
   initial begin
     string path;
+    string line;
     string name;
     real value;
     int file;
@@ -49,7 +50,9 @@ module doolim_core #(
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "doolim_core: cannot open %s", path);
     count = 0;
-    while ($fscanf(file, "%s %f\n", name, value) == 2) begin
+    while ($fgets(line, file) != 0) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "doolim_core: unreadable line in %s: %s", path, line);
       count++;
       if (name == "vdd_v") vdd_v = value;
       else if (name == "t_front_ns") t_front_ns = value;

@@ -4,7 +4,7 @@
 # Called as "ngspice -b DECK" in the deck's folder. It answers from the JSON file named by
 # FAKE_NGSPICE: for leakage decks the measures of each pattern, for snm decks the transfer
 # curves of each half-cell in each word-line state, for column read decks the timing and bitline
-# slope of each pass.
+# slope of each pass, for model decks the values of each block run by its deck's name.
 
 import json
 import os
@@ -108,6 +108,16 @@ def column(text, answers):
     return 0
 
 
+def model(name, answers):
+    answer = answers["model"].get(name)
+    if answer is None or answer == "crash":
+        print("doAnalyses: TRAN:  Timestep too small; time = 1.2e-06")
+        return 1
+    for key, value in answer.items():
+        print(f"{key} = {value}")
+    return 0
+
+
 def main():
     deck = Path(sys.argv[-1]).read_text()
     answers = json.loads(Path(os.environ["FAKE_NGSPICE"]).read_text())
@@ -117,6 +127,8 @@ def main():
         return snm(deck, answers)
     if deck.startswith("* column read"):
         return column(deck, answers)
+    if deck.startswith("* model"):
+        return model(Path(sys.argv[-1]).stem, answers)
     print(f"fake ngspice: unknown deck {deck.splitlines()[0]}")
     return 1
 
