@@ -13,6 +13,8 @@ COLUMNS = 16
 ARRAY_BITS = 256
 TOP_CODE = 7
 CAL_WORD = 31
+CHECKER = 0x55
+INVERSE = 0xAA
 SWING_LIMIT = 0.1
 REQUEST_POINT = 0.9
 
@@ -52,7 +54,7 @@ class Trial:
 
     @property
     def judged(self):
-        return len(self.written) >= 2 and self.written <= self.read_back
+        return self.written == {CHECKER, INVERSE} and self.written <= self.read_back
 
 
 # Decode the core bus
@@ -189,6 +191,7 @@ def measure(arguments):
     started = False
     locked = None
     code_moved = False
+    off_pattern = []
     bit_errors = 0
     reads = 0
     writes = 0
@@ -226,6 +229,10 @@ def measure(arguments):
                 writes += 1
             elif request.word == CAL_WORD:
                 trials.setdefault(code, Trial()).written.add(request.data)
+                if request.data not in (CHECKER, INVERSE):
+                    off_pattern.append(request.data)
+                    progress(f"macro: calibration write of {request.data:02X} to word {CAL_WORD} under code {code}"
+                             f" in {place(cycle)}, not {CHECKER:02X} or {INVERSE:02X}")
             continue
 
         # Compare reads at the next rising edge
@@ -263,7 +270,7 @@ def measure(arguments):
         if trial.judged:
             verdict = "failed" if trial.failed else "passed"
         else:
-            verdict = "not judged (word 31 not written and read with two values)"
+            verdict = f"not judged (word 31 not written and read with {CHECKER:02X} and {INVERSE:02X} alone)"
         progress(f"macro: code {code} {verdict}, {trial.reads} calibration reads")
     passed = sorted(code for code, trial in trials.items() if trial.judged and not trial.failed)
     lowest_pass = passed[0] if passed else -1
@@ -286,6 +293,8 @@ def measure(arguments):
         penalties.append(f"locked code {locked} differs from the expected code {expected_code}")
     if code_moved:
         penalties.append("the code moved after ready")
+    if off_pattern:
+        penalties.append(f"calibration wrote {len(off_pattern)} words other than {CHECKER:02X} and {INVERSE:02X}")
     for penalty in penalties:
         progress(f"macro: every bit counted wrong: {penalty}")
     if penalties:

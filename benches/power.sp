@@ -39,8 +39,8 @@ aout [ddone dce dwe da4 da3 da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dwindow]
 * behind the logic ("time reversal"). 20 ns, about a gate delay at 0.5 V, avoids it.
 .model stimulus d_cosim simulation="ivlng" sim_args=["$ROOT/build/power_stim.vvp"] delay=20n
 
-* Calibration logic
-Xcal clk rst_n ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
+* Calibration logic, with CAL_REQ, FORCE and FORCE_CODE tied low
+Xcal clk rst_n ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 0 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 q7 core_ce core_we core_a0 core_a1 core_a2 core_a3 core_a4
 + core_d0 core_d1 core_d2 core_d3 core_d4 core_d5 core_d6 core_d7 ready cal_fail code0 code1 code2 vdd 0 doolim_cal_cells
 

@@ -10,6 +10,9 @@ module doolim_model #(
     input  logic       WE,
     input  logic [4:0] A,
     input  logic [7:0] D,
+    input  logic       CAL_REQ,
+    input  logic       FORCE,
+    input  logic [2:0] FORCE_CODE,
     output logic [7:0] Q,
     output logic       READY,
     output logic       CAL_FAIL,
@@ -22,20 +25,23 @@ module doolim_model #(
   logic [7:0] core_d;
 
   doolim_cal cal (
-      .clk     (CLK),
-      .rst_n   (RST_N),
-      .user_ce (CE),
-      .user_we (WE),
-      .user_a  (A),
-      .user_d  (D),
-      .core_q  (Q),
-      .core_ce (core_ce),
-      .core_we (core_we),
-      .core_a  (core_a),
-      .core_d  (core_d),
-      .ready   (READY),
-      .cal_fail(CAL_FAIL),
-      .code    (CODE)
+      .clk       (CLK),
+      .rst_n     (RST_N),
+      .user_ce   (CE),
+      .user_we   (WE),
+      .user_a    (A),
+      .user_d    (D),
+      .cal_req   (CAL_REQ),
+      .force_en  (FORCE),
+      .force_code(FORCE_CODE),
+      .core_q    (Q),
+      .core_ce   (core_ce),
+      .core_we   (core_we),
+      .core_a    (core_a),
+      .core_d    (core_d),
+      .ready     (READY),
+      .cal_fail  (CAL_FAIL),
+      .code      (CODE)
   );
 
   doolim_core #(.PARAMS(PARAMS)) core (

@@ -13,6 +13,8 @@ CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build"
 GUARD_WORD = 31
 TOP_CODE = 7
+CHECKER = 0x55
+INVERSE = 0xAA
 
 
 def tool(name):
@@ -79,9 +81,9 @@ def calibration(threshold):
     rows = []
     for code in range(TOP_CODE + 1):
         rows += [
-            dict(ce=1, we=1, a=GUARD_WORD, d=0x00, code=code, ready=0, fail=0),
+            dict(ce=1, we=1, a=GUARD_WORD, d=CHECKER, code=code, ready=0, fail=0),
             dict(ce=1, we=0, a=GUARD_WORD, d=None, code=code, ready=0, fail=0),
-            dict(ce=1, we=1, a=GUARD_WORD, d=0xFF, code=code, ready=0, fail=0),
+            dict(ce=1, we=1, a=GUARD_WORD, d=INVERSE, code=code, ready=0, fail=0),
             dict(ce=1, we=0, a=GUARD_WORD, d=None, code=code, ready=0, fail=0),
         ]
         if code >= threshold or code == TOP_CODE:
@@ -123,8 +125,8 @@ def test_search_locks_first_passing_code_plus_one(cal_bench, threshold, code, fa
     check_follow(edges, start)
 
 
-def test_zero_compare_rejects_code(cal_bench):
-    # Words start at FF, so below the threshold the zeros read back as 01
+def test_inverse_compare_rejects_code(cal_bench):
+    # Words start at FF, so below the threshold the checkerboard reads back right and its inverse as AB
     (edges,), _ = simulate(cal_bench, "+threshold=2", "+fill=ff", "+edges=20")
     start = check_search(edges, 2)
     assert edges[start - 1]["code"] == 3
@@ -136,7 +138,7 @@ def test_back_to_back_reads(cal_bench):
     check_follow(edges, start)
 
     # Track the memory and check each read one edge later
-    words = {GUARD_WORD: 0xFF}
+    words = {GUARD_WORD: INVERSE}
     reads = 0
     for now, later in zip(edges[start:], edges[start + 1:]):
         if now["ce"] and now["we"]:
@@ -317,7 +319,7 @@ def test_cell_netlist_calibrates_at_half_volt(tmp_path):
     vdd = 0.5
 
     assert [level(waves, name, 5e-6, vdd) for name in ("ce", "we", "ready", "c0")] == [0, 0, 0, 0]
-    assert [level(waves, name, 11e-6, vdd) for name in ("ce", "we", "a4", "a0", "d7", "d0")] == [1, 1, 1, 1, 0, 0]
+    assert [level(waves, name, 11e-6, vdd) for name in ("ce", "we", "a4", "a0", "d7", "d0")] == [1, 1, 1, 1, 0, 1]
     ready = first_rise(waves, "ready", vdd)
     assert 58e-6 < ready < 59e-6
     assert [level(waves, name, 62e-6, vdd) for name in ("ce", "c2", "c1", "c0", "ready", "fail")] == [0, 0, 1, 1, 1, 0]

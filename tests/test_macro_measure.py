@@ -211,6 +211,23 @@ def test_code_with_one_value_is_not_judged(tmp_path):
     assert figures["bit_errors"] == 0
 
 
+def test_calibration_with_the_old_pattern(tmp_path):
+    # 00 then FF on word 31 judges no code and is itself penalised
+    bench = MacroBench()
+    bench.idle()
+    bench.calibrate([False, True], data=0x00)
+    bench.lock(2)
+    bench.write(31, 0x55)
+    bench.write(30, 0xAA)
+    bench.write(3, 0x0F)
+    three_reads(bench)
+    result, figures = measure(bench.save(tmp_path / "oldpattern.txt"))
+    assert result.returncode == 0, result.stderr
+    assert (figures["lowest_pass_code"], figures["expected_code"]) == (-1, 7)
+    assert figures["bit_errors"] == 256
+    assert "other than 55 and AA" in result.stderr
+
+
 def test_code_moving_after_ready(tmp_path):
     bench = standard_macro()
     bench.read(31)

@@ -28,20 +28,23 @@ module logic_cal_tb;
   bit          readback;
 
   doolim_cal dut (
-      .clk     (clk),
-      .rst_n   (rst_n),
-      .user_ce (user_ce),
-      .user_we (user_we),
-      .user_a  (user_a),
-      .user_d  (user_d),
-      .core_q  (core_q),
-      .core_ce (core_ce),
-      .core_we (core_we),
-      .core_a  (core_a),
-      .core_d  (core_d),
-      .ready   (ready),
-      .cal_fail(cal_fail),
-      .code    (code)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .user_ce   (user_ce),
+      .user_we   (user_we),
+      .user_a    (user_a),
+      .user_d    (user_d),
+      .cal_req   (1'b0),
+      .force_en  (1'b0),
+      .force_code(3'd0),
+      .core_q    (core_q),
+      .core_ce   (core_ce),
+      .core_we   (core_we),
+      .core_a    (core_a),
+      .core_d    (core_d),
+      .ready     (ready),
+      .cal_fail  (cal_fail),
+      .code      (code)
   );
 
   logic_memory memory (

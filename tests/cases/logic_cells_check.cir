@@ -11,8 +11,8 @@ vvss VSS 0 0
 vclk clk 0 pulse(0 {vdd} 2u 20n 20n 1.98u 4u)
 vrst rst_n 0 pwl(0 0 9u 0 9.02u {vdd})
 
-* User inputs stay idle
-xcal clk rst_n VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
+* User and test inputs stay idle
+xcal clk rst_n VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + q0 q1 q2 q3 q4 q5 q6 q7 ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
 + ready fail c0 c1 c2 VDD VSS doolim_cal_cells
 

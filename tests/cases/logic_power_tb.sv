@@ -20,20 +20,23 @@ module logic_power_tb;
   );
 
   doolim_cal dut (
-      .clk     (clk),
-      .rst_n   (rst_n),
-      .user_ce (stim[15]),
-      .user_we (stim[14]),
-      .user_a  (stim[13:9]),
-      .user_d  (stim[8:1]),
-      .core_q  (core_q),
-      .core_ce (core_ce),
-      .core_we (core_we),
-      .core_a  (core_a),
-      .core_d  (core_d),
-      .ready   (ready),
-      .cal_fail(cal_fail),
-      .code    (code)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .user_ce   (stim[15]),
+      .user_we   (stim[14]),
+      .user_a    (stim[13:9]),
+      .user_d    (stim[8:1]),
+      .cal_req   (1'b0),
+      .force_en  (1'b0),
+      .force_code(3'd0),
+      .core_q    (core_q),
+      .core_ce   (core_ce),
+      .core_we   (core_we),
+      .core_a    (core_a),
+      .core_d    (core_d),
+      .ready     (ready),
+      .cal_fail  (cal_fail),
+      .code      (code)
   );
 
   logic_memory memory (
