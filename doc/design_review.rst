@@ -26,7 +26,8 @@ Findings on the plan
      - Q is latched inside the access and is valid at the first rising edge after the request.
        The logic samples it there.
      - ``tests/test_logic.py`` (back-to-back reads of different data). macro bench calibration.
-       A planted logic fault that samples Q one edge late: *not built*.
+       The logic bench (case back_to_back_reads) and the planted fault
+       ``tests/faults/q_sampled_late.patch``, which samples Q one edge late (``doc/logic.md``).
    * - R2
      - Array leakage at fast_hot. A minimum pull-up and the off read buffer alone exceed
        400 pA a bit, and a uniform pattern hides the bitline path that mixed data opens.
@@ -81,8 +82,10 @@ Findings on the plan
    * - R9
      - A code locked warm at 0.55 V can be short when the chip later runs cold at 0.45 V.
      - high
-     - Recalibration request and forced code, to be added to the logic: *not built*.
-     - Cross-condition run and logic bench case: *not built*.
+     - CAL_REQ searches again and keeps words 30 and 31, and FORCE with FORCE_CODE locks a
+       given code (``doc/logic.md``).
+     - Logic bench cases cal_req_in_traffic, force_at_reset and force_at_cal_req. Cross-condition
+       run: *not built*.
    * - R10
      - The clock stops high after a request and the precharge stays on, so every bit leaks
        through its access device.
@@ -294,8 +297,9 @@ run that covers it. Where that run does not reach its figure, the row is on the 
    * - F11
      - The calibration search writes 00 and FF instead of a checkerboard and its inverse.
      - medium
-     - Not changed yet.
-     - logic_search_pattern (pending).
+     - The search writes 55 and AA to word 31, whose adjacent bits sit in adjacent bit pairs.
+     - Logic bench (search cases and its bus monitor), ``tests/test_logic.py``, and
+       ``benches/macro_measure.py``, which judges a code only from 55 and AA.
    * - F12
      - The read state has almost no static margin, so a stored 0 is held by its charge.
      - medium

@@ -78,6 +78,8 @@ Open items, with their reasons, are in `signoff/pending`.
 | READY | out | Calibration has ended and the code is locked |
 | CAL_FAIL | out | No code passed, or only code 7 did. CODE is then 7. |
 | CODE[2:0] | out | The locked boost code, for test |
+| CAL_REQ | in | Recalibration request, which keeps the data of row 15 (`doc/logic.md`) |
+| FORCE, FORCE_CODE[2:0] | in | Test input that locks FORCE_CODE instead of searching (`doc/logic.md`) |
 
 ## Operation
 
