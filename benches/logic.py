@@ -29,7 +29,7 @@ def build():
 
 
 def simulate(title, vvp, plusargs, name):
-    progress(f"logic: running the {title}, {vvp.relative_to(ROOT)}")
+    progress(f"logic: running the {title}, {vvp}")
     try:
         result = subprocess.run(["vvp", "-n", str(vvp), *plusargs], cwd=ROOT, capture_output=True, text=True,
                                 timeout=LIMIT_S)
