@@ -1,6 +1,7 @@
 # Logic bench runner tests
 
 import importlib.util
+import os
 import shutil
 import subprocess
 import sys
@@ -51,3 +52,18 @@ def test_bad_run_fails(tmp_path, body, reason):
     vvp = compile_bench(tmp_path, body)
     with pytest.raises(runner.MeasureError, match=reason.replace("$", r"\$")):
         runner.simulate("bench", vvp, [], "failures")
+
+
+# The logic bench on the cell netlist with the kit's Verilog cells
+def test_logic_bench_on_cell_netlist(tmp_path):
+    netlist = ROOT / "build" / "doolim_cal_cells.v"
+    assert netlist.exists(), "build/doolim_cal_cells.v is missing, run make logic"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    sources = [netlist, cells / "sg13g2_stdcell.v", cells / "sg13g2_udp.v",
+               ROOT / "model" / "doolim_core.sv", ROOT / "model" / "doolim_model.sv", ROOT / "benches" / "logic_bench.sv"]
+    vvp = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "logic_bench", "-o", str(vvp), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    assert runner.simulate("logic bench on the cell netlist", vvp, [f"+doolim_params={runner.PARAMS}"],
+                           "failures") == 0

@@ -83,6 +83,8 @@ A forced code 7 leaves CAL_FAIL low, because CAL_FAIL reports a search result. F
 
 Each case prints its name, its progress and then pass or miss, with the check that missed. The bench prints `failures = N`, the number of checks that missed over all cases.
 
+`make test` also runs the same bench on the cell netlist `build/doolim_cal_cells.v` with the kit's Verilog cells in place of the RTL (`tests/test_logic_runner.py`), where it gave 0 failures at commit dff4baf with the test added. The signoff figure comes from the RTL run.
+
 ## Reset test
 
 `benches/logic_reset.sv` runs on the synthesised netlist `build/doolim_cal_cells.v` with the kit's Verilog cell models (`sg13g2_stdcell.v` and `sg13g2_udp.v`), so every flip-flop starts unknown until the first reset. Every input, CAL_REQ, FORCE and FORCE_CODE included, is driven from a seeded LFSR at the middle of each high half of the clock, and Q comes from a small memory that drops one write in eight and every write in one stretch of 100 cycles out of three, so that searches both pass and fail. Reset is pulsed five times over about 650 cycles: from the unknown start, inside a search, as an 11 ns pulse, with FORCE held high, and at a rising edge. From 1 ns after the first reset is asserted, every output (core_ce, core_we, core_a, core_d, ready, cal_fail, code) is sampled every 50 ns and 1 ns after each change, and each sample with an x or z bit is counted in `reset_unknowns`. Icarus prints a "sorry" for each ifnone on an edge-sensitive path in the cells' specify blocks. Those lines are kept in `build/logic_reset_iverilog.log` only, because the specify blocks are not simulated.
