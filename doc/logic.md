@@ -83,7 +83,7 @@ A forced code 7 leaves CAL_FAIL low, because CAL_FAIL reports a search result. F
 
 Each case prints its name, its progress and then pass or miss, with the check that missed. The bench prints `failures = N`, the number of checks that missed over all cases.
 
-`make test` also runs the same bench on the cell netlist `build/doolim_cal_cells.v` with the kit's Verilog cells in place of the RTL (`tests/test_logic_runner.py`), where it gave 0 failures at commit dff4baf with the test added. The signoff figure comes from the RTL run.
+`make test` also runs the same bench on the cell netlist `build/doolim_cal_cells.v` with the kit's Verilog cells in place of the RTL (`tests/test_logic_runner.py`), where it gave 0 failures (`python3 -m pytest tests/test_logic_runner.py` on the netlist of commit 36a9436, whose RTL is that of 7796868). The signoff figure comes from the RTL run.
 
 ## Reset test
 
