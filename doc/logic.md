@@ -32,7 +32,7 @@ For each code from 0 upward the logic spends four cycles on word 31 (row 15, A0 
 | 4 | read word 31 | |
 | 5 | next code's write of 55, or the end of the search | read of edge 4, compared with AA |
 
-Bit i of a word sits in bit pair i, and adjacent pairs are adjacent columns, so 55 and AA put a checkerboard and its inverse along the word. A code passes when both reads return exactly what was written. The lowest passing code plus one is locked, and READY rises at the edge that judges it. If code 6 is the lowest passing code, 7 is locked with CAL_FAIL low. If only code 7 passes, or none does, CAL_FAIL is set and 7 is locked. With lowest passing code k, READY rises at edge 4k + 5 after the release of reset and is first seen by the user at edge 4k + 6.
+Bit i of a word sits in bit pair i, so adjacent bits of word 31 sit in adjacent bit pairs, and 55 and AA alternate the data from pair to pair along row 15 (a checkerboard and its inverse). A code passes when both reads return exactly what was written. The lowest passing code plus one is locked, and READY rises at the edge that judges it. If code 6 is the lowest passing code, 7 is locked with CAL_FAIL low. If only code 7 passes, or none does, CAL_FAIL is set and 7 is locked. With lowest passing code k, READY rises at edge 4k + 5 after the release of reset and is first seen by the user at edge 4k + 6.
 
 User requests are ignored until READY. A reset at any time clears every register, which turns the booster off (code 0) and restarts the search from code 0 at the first rising edge after RST_N is released. The reset has no synchroniser, so RST_N must be released away from a rising edge of CLK. The reset test releases it at least 1 us from one.
 
