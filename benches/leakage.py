@@ -2,12 +2,10 @@
 # Standby leakage of the macro
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from waves import MeasureError, figure, progress, run, supply
+from waves import MeasureError, figure, progress, run, simulate_deck, supply
 
 BITS = 256
 LEVELS = ["doolim_array.sp", "doolim_decoder.sp", "doolim_booster.sp",
@@ -64,16 +62,7 @@ def deck(header, netlist, vdd, pattern, stop, stop_us):
 
 
 def simulate(folder, text):
-    folder.mkdir(exist_ok=True)
-    (folder / "leakage.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "leakage.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", done.stdout):
-        raise MeasureError(f"ngspice failed, see {folder / 'leakage.log'}")
-    values = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout):
-        values[name.lower()] = float(value)
-    return values
+    return simulate_deck(folder, "leakage", text)
 
 
 def standby(values, vdd):

@@ -7,32 +7,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from waves import MeasureError, figure, progress, run, supply
+from waves import MeasureError, figure, progress, run, simulate_deck, supply
 
 ROOT = Path.cwd()
 LEVELS = ["doolim_decoder.sp", "doolim_booster.sp", "doolim_timing.sp", "doolim_sdone.sp", "doolim_analog.sp"]
 HALF_PERIOD_NS = 2000.0
 WRITE_WINDOW_NS = 300.0
 HOLD_SETTLE_US = 20
+READ_RAMP_US = 1
 BOOST_STEP_MV = 10
 BOOST_TOP_MV = 400
 CODES = 8
 BITS = 256
-
-
-# Run ngspice on one deck and read back every "name = value" line
-def simulate(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", done.stdout):
-        raise MeasureError(f"ngspice failed on {name}, see {log}")
-    values = {}
-    for key, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout):
-        values[key.lower()] = float(value)
-    return values
 
 
 def needed(values, names, deck):
@@ -47,15 +33,17 @@ def header(title, env):
 
 
 # Cell: read current, standby current and the boost that a write needs
-def cell_deck(env, vdd):
+def cell_deck(env, vdd, swing_mv):
     lines = header("model block run: one bitcell", env)
+    ramp_start, ramp_end = HOLD_SETTLE_US, HOLD_SETTLE_US + READ_RAMP_US
+    low = vdd - swing_mv / 1e3
     lines += [
         f".param boost=0",
         f"Vdda vdda 0 {vdd}",
         f"Vread vread 0 {vdd}",
-        "* Read side: Q low, both bitlines held at VDDA, WL on and WWL off",
+        "* Read side: Q low, WL on and WWL off, BL taken slowly through the sensed swing",
         "Xread rbl rblb rwl 0 vread 0 doolim_bitcell",
-        f"Vrbl rbl 0 {vdd}",
+        f"Vrbl rbl 0 pwl(0 {vdd} {ramp_start}u {vdd} {ramp_end}u {low:.6g})",
         f"Vrblb rblb 0 {vdd}",
         f"Vrwl rwl 0 {vdd}",
         f".ic v(xread.q)=0 v(xread.qb)={vdd}",
@@ -75,8 +63,11 @@ def cell_deck(env, vdd):
         f".ic v(xwrite.q)={vdd} v(xwrite.qb)=0",
         ".control",
         "* The stack nodes of the held cells settle over microseconds",
-        f"tran 1n {HOLD_SETTLE_US}u uic",
-        "meas tran read_current avg i(vrbl) from=40n to=50n",
+        f"tran 1n {ramp_end}u 0 10n uic",
+        "* Mean of 1/I over the swing, so that C * swing * mean(1/I) is the bitline time",
+        "let inverse = 1/abs(i(vrbl))",
+        f"meas tran spent integ inverse from={ramp_start}u to={ramp_end}u",
+        f"let read_current = {READ_RAMP_US}e-6/spent",
         f"meas tran hold_current avg i(vdda) from={0.8 * HOLD_SETTLE_US}u to={HOLD_SETTLE_US}u",
         "print read_current hold_current",
     ]
@@ -201,7 +192,7 @@ def read_stimulus(vdd):
 def read_measures(vdd, name, with_energy):
     lines = [
         ".control",
-        "save v(clk) v(xmacro.wl0) v(xmacro.sae0) v(xmacro.bl0) v(xmacro.blb0) i(vdd) i(vdda)"
+        "save v(clk) v(xmacro.wl0) v(xmacro.sae0) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.xtim.rbl) i(vdd) i(vdda)"
         + "".join(f" v(q{bit})" for bit in range(8)),
         "* The 10 ps step sets a small first time step for the start from uic",
         "tran 0.01n 3.05u 0 1u uic",
@@ -212,7 +203,13 @@ def read_measures(vdd, name, with_energy):
         "meas tran sae_at when v(xmacro.sae0)=half rise=1 from=edge",
         "meas tran bl_at_sae find v(xmacro.bl0) at=sae_at",
         "meas tran blb_at_sae find v(xmacro.blb0) at=sae_at",
+        "* The replica bitline trips the sense enables where it crosses half the supply",
+        "meas tran trip_at when v(xmacro.xtim.rbl)=half fall=1 from=edge",
+        "meas tran bl_at_trip find v(xmacro.bl0) at=trip_at",
+        "meas tran blb_at_trip find v(xmacro.blb0) at=trip_at",
         "let front_ns = (wl_at - edge)*1e9",
+        "let trip_ns = (trip_at - edge)*1e9",
+        "let fall_at_trip = (2*half - min(bl_at_trip, blb_at_trip))*1e3",
         "let sae_ns = (sae_at - edge)*1e9",
         "let swing_at_sae = (bl_at_sae - blb_at_sae)*1e3",
         "let access_ns = 0",
@@ -225,7 +222,7 @@ def read_measures(vdd, name, with_energy):
             f"let access_ns = max(access_ns, (q{bit}_at - edge)*1e9)",
             f"let read_errors = read_errors + (q{bit}_end lt half)",
         ]
-    lines.append("print front_ns sae_ns swing_at_sae access_ns read_errors")
+    lines.append("print front_ns trip_ns fall_at_trip sae_ns swing_at_sae access_ns read_errors")
     if with_energy:
         lines += [
             "meas tran charge_vdd integ i(vdd) from=edge to=2.99u",
@@ -263,42 +260,43 @@ def measure(arguments):
     vdd = supply(None)
     folder = Path(env["DIR"])
 
-    progress("model: bitcell read current, standby current and write boost")
-    values = simulate(folder / "cell", "cell", cell_deck(env, vdd))
-    read_current, hold_current = needed(values, ["read_current", "hold_current"], "cell")
-    need = write_need(values, vdd)
-    i_read_na = -read_current * 1e9
-    # Two cells, one at each value, so half the current is one bit's mean
-    i_cell_na = -hold_current * 1e9 / 2
-
     progress("model: bitline capacitance of the extracted column")
-    values = simulate(folder / "column", "column", column_deck(env, vdd))
+    values = simulate_deck(folder / "column", "column", column_deck(env, vdd))
     flat, ramp = needed(values, ["flat_current", "ramp_current"], "column")
     # The source draws the bitline charge back as the bitline falls at 3 mV/ns
     c_bl_ff = (ramp - flat) / 3e6 * 1e15
     c_bl_ff = abs(c_bl_ff)
 
     progress("model: periphery with row 0, read of word 0")
-    values = simulate(folder / "periphery", "periphery", periphery_deck(env, vdd))
-    names = ["front_ns", "sae_ns", "swing_at_sae", "access_ns", "read_errors",
+    values = simulate_deck(folder / "periphery", "periphery", periphery_deck(env, vdd))
+    names = ["front_ns", "trip_ns", "fall_at_trip", "sae_ns", "access_ns", "read_errors",
              "edge", "charge_vdd", "charge_vdda", "idle_vdd", "idle_vdda"]
-    front_ns, sae_ns, swing_mv, periphery_access_ns, periphery_errors, edge, charge_vdd, charge_vdda, \
-        idle_vdd, idle_vdda = needed(values, names, "periphery")
+    front_ns, trip_ns, swing_mv, sae_ns, periphery_access_ns, periphery_errors, edge, charge_vdd, \
+        charge_vdda, idle_vdd, idle_vdda = needed(values, names, "periphery")
     if periphery_errors:
         raise MeasureError(f"periphery: {periphery_errors:.0f} bits read wrong")
+    t_enable_ns = sae_ns - trip_ns
     t_latch_ns = periphery_access_ns - sae_ns
+
+    progress("model: bitcell read current over the sensed swing, standby current and write boost")
+    values = simulate_deck(folder / "cell", "cell", cell_deck(env, vdd, swing_mv))
+    read_current, hold_current = needed(values, ["read_current", "hold_current"], "cell")
+    need = write_need(values, vdd)
+    i_read_na = read_current * 1e9
+    # Two cells, one at each value, so half the current is one bit's mean
+    i_cell_na = -hold_current * 1e9 / 2
     window_s = 2.99e-6 - edge
     e_access_pj = -(charge_vdd + charge_vdda - (idle_vdd + idle_vdda) * window_s) * vdd * 1e12
     i_standby_na = i_cell_na * BITS - idle_vdd * 1e9
 
     progress("model: decoder and booster, codes 0 to 7")
-    values = simulate(folder / "booster", "booster", booster_deck(env))
+    values = simulate_deck(folder / "booster", "booster", booster_deck(env))
     boost = needed(values, [f"step_mv_code{code}" for code in range(CODES)], "booster")
 
     # Parameter file of the core model
     params = {
         "vdd_v": vdd, "t_front_ns": front_ns, "c_bl_ff": c_bl_ff, "swing_mv": swing_mv,
-        "i_read_na": i_read_na, "t_latch_ns": t_latch_ns, "need_mv": need,
+        "i_read_na": i_read_na, "t_enable_ns": t_enable_ns, "t_latch_ns": t_latch_ns, "need_mv": need,
         "i_standby_na": i_standby_na, "e_access_pj": e_access_pj, "t_half_ns": HALF_PERIOD_NS,
     }
     params.update({f"boost_mv_{code}": value for code, value in enumerate(boost)})
@@ -310,7 +308,7 @@ def measure(arguments):
     progress(f"model: read access {model_ns:.1f} ns from the model")
 
     progress("model: the macro, read of word 0 on the extracted column")
-    values = simulate(folder / "macro", "macro", macro_deck(env, vdd))
+    values = simulate_deck(folder / "macro", "macro", macro_deck(env, vdd))
     macro_ns, macro_errors, macro_swing = needed(values, ["access_ns", "read_errors", "swing_at_sae"], "macro")
     if macro_errors:
         raise MeasureError(f"macro: {macro_errors:.0f} bits read wrong")

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -41,6 +42,21 @@ def figure(name, value, decimals=None):
         print(f"{name} = {int(value)}", flush=True)
     else:
         print(f"{name} = {value + 0.0:.{decimals}f}", flush=True)
+
+
+# Run one ngspice deck in its own folder and read back its "name = value" lines
+def simulate_deck(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", done.stdout):
+        raise MeasureError(f"ngspice failed on {name}, see {log}")
+    values = {}
+    for key, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout):
+        values[key.lower()] = float(value)
+    return values
 
 
 # Find files and the supply

@@ -16,3 +16,8 @@ model: cells layout
 	  { echo "model: signoff sim wrote no summary, see build/studies/model.log"; exit 1; }
 	@grep -E '^(row|model )' build/studies/model.log || true
 	@tail -n 3 build/studies/model.log
+
+# Redraw the datasheet's booster plot from the parameter files of make model
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) doc/plot_booster.py build/studies/model/spec/model doc/booster_steps.png

@@ -17,8 +17,9 @@ module doolim_core #(
   real vdd_v;            // supply
   real t_front_ns;       // falling edge to selected WL, precharge included
   real c_bl_ff;          // one bitline, cells, precharge, SA and wire
-  real swing_mv;         // bitline difference at SAE
-  real i_read_na;        // read current of one cell
+  real swing_mv;         // fall of the read bitline when the replica trips
+  real i_read_na;        // read current of one cell over that fall
+  real t_enable_ns;      // replica trip to SAE
   real t_latch_ns;       // SAE to Q at half supply
   real boost_mv [8];     // VBOOST step of each code
   real need_mv;          // boost that the hardest cell needs to be written
@@ -59,6 +60,7 @@ module doolim_core #(
       else if (name == "c_bl_ff") c_bl_ff = value;
       else if (name == "swing_mv") swing_mv = value;
       else if (name == "i_read_na") i_read_na = value;
+      else if (name == "t_enable_ns") t_enable_ns = value;
       else if (name == "t_latch_ns") t_latch_ns = value;
       else if (name == "need_mv") need_mv = value;
       else if (name == "i_standby_na") i_standby_na = value;
@@ -69,12 +71,12 @@ module doolim_core #(
       else $fatal(1, "doolim_core: unknown parameter %s in %s", name, path);
     end
     $fclose(file);
-    if (count != 18) $fatal(1, "doolim_core: %s holds %0d parameters, not 18", path, count);
+    if (count != 19) $fatal(1, "doolim_core: %s holds %0d parameters, not 19", path, count);
     if (i_read_na <= 0.0) $fatal(1, "doolim_core: read current %g nA", i_read_na);
 
-    // Read access: decoder and driver, bitline swing, latch and output
+    // Read access: decoder and driver, bitline, sense enable, latch and output
     t_bitline_ns = c_bl_ff * swing_mv / i_read_na;
-    t_access_ns = t_front_ns + t_bitline_ns + t_latch_ns;
+    t_access_ns = t_front_ns + t_bitline_ns + t_enable_ns + t_latch_ns;
 
     foreach (memory[word]) memory[word] = 8'hxx;
     q = 8'hxx;

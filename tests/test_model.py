@@ -17,13 +17,14 @@ VDD = 0.5
 
 
 def block_answers(flip_mv=60, macro_ns=100.0):
-    """Block runs with a known model access: 60 ns + 30 fF * 300 mV / 300 nA + 40 ns = 130 ns."""
+    """Block runs with a known model access: 60 ns + 30 fF * 300 mV / 300 nA + 10 ns + 40 ns = 140 ns."""
     written = {f"written_{mv}": (0.0 if mv >= flip_mv else VDD) for mv in range(0, 401, 10)}
     return {"model": {
-        "cell": {"read_current": -300e-9, "hold_current": -2e-12, **written},
+        "cell": {"read_current": 300e-9, "hold_current": -2e-12, **written},
         # 30 fF at 3 mV/ns draws 90 nA more than the flat bitline
         "column": {"flat_current": -1e-9, "ramp_current": -91e-9},
-        "periphery": {"front_ns": 60.0, "sae_ns": 100.0, "swing_at_sae": 300.0, "access_ns": 140.0,
+        "periphery": {"front_ns": 60.0, "trip_ns": 90.0, "fall_at_trip": 300.0, "sae_ns": 100.0,
+                      "swing_at_sae": 320.0, "access_ns": 140.0,
                       "read_errors": 0, "edge": 1.015e-6, "charge_vdd": -1e-13, "charge_vdda": -2e-13,
                       "idle_vdd": -5e-9, "idle_vdda": -1e-12},
         "booster": {f"step_mv_code{code}": 30.0 * code for code in range(8)},
@@ -53,7 +54,7 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icar
 def test_core_read_access_known(tmp_path):
     result = core_run(tmp_path)
     assert result.returncode == 0
-    assert "model_access_ns = 130.000" in result.stdout
+    assert "model_access_ns = 150.000" in result.stdout
 
 
 @needs_icarus
@@ -94,8 +95,8 @@ def test_core_missing_parameter_file_fails(tmp_path):
 def test_bench_known_answer(tmp_path):
     result, figures = run_bench("model.py", tmp_path, block_answers(), vdd=str(VDD))
     assert result.returncode == 0, result.stderr
-    assert figures == pytest.approx({"access_ns": 130.0, "transistor_access_ns": 100.0,
-                                     "transistor_swing_mv": 310.0, "access_error_pct": 30.0}, abs=1e-3)
+    assert figures == pytest.approx({"access_ns": 140.0, "transistor_access_ns": 100.0,
+                                     "transistor_swing_mv": 310.0, "access_error_pct": 40.0}, abs=1e-3)
     params = dict(line.split() for line in (tmp_path / "run" / "doolim.params").read_text().splitlines())
     assert float(params["c_bl_ff"]) == pytest.approx(30.0)
     assert float(params["need_mv"]) == 60
@@ -104,15 +105,15 @@ def test_bench_known_answer(tmp_path):
 
 @needs_icarus
 def test_bench_error_both_ways(tmp_path):
-    # The model 30 ns slow and 30 ns fast give the same error against their own reference
+    # The model 40 ns slow of one reference and 35 ns fast of another
     slow = tmp_path / "slow"
     fast = tmp_path / "fast"
     slow.mkdir()
     fast.mkdir()
     _, figures_slow = run_bench("model.py", slow, block_answers(macro_ns=100.0), vdd=str(VDD))
-    _, figures_fast = run_bench("model.py", fast, block_answers(macro_ns=160.0), vdd=str(VDD))
-    assert figures_slow["access_error_pct"] == pytest.approx(30.0)
-    assert figures_fast["access_error_pct"] == pytest.approx(18.75)
+    _, figures_fast = run_bench("model.py", fast, block_answers(macro_ns=175.0), vdd=str(VDD))
+    assert figures_slow["access_error_pct"] == pytest.approx(40.0)
+    assert figures_fast["access_error_pct"] == pytest.approx(20.0)
 
 
 @needs_icarus
@@ -135,7 +136,7 @@ def test_bench_crashed_block_fails(tmp_path, block):
     assert "access_error_pct" not in figures
 
 
-@pytest.mark.parametrize("block, name", [("macro", "access_ns"), ("periphery", "swing_at_sae"),
+@pytest.mark.parametrize("block, name", [("macro", "access_ns"), ("periphery", "fall_at_trip"),
                                           ("cell", "written_200"), ("booster", "step_mv_code3")])
 def test_bench_missing_value_fails(tmp_path, block, name):
     answers = copy.deepcopy(block_answers())

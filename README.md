@@ -103,8 +103,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icar
 | `make read_drift` | Drift of a stored 0 over the longest read state at fast_hot and fs_hot (`doc/studies.md`) |
 | `make read_margin` | Static margin of the read state at the five corners, with mismatch (`doc/studies.md`) |
 | `make write_margin` | Boost that a write needs over 100 mismatch samples at slow_cold and sf_cold (`doc/booster.md`) |
+| `make model` | Block runs and parameter files of the real-number model at the five corners, and the model against a transistor read of the macro (`doc/model.md`) |
+| `make flow` | The calibration logic through the stock OpenROAD flow (`doc/flow.md`) |
 
-`.ci/run` installs what it needs and runs `make` and `make test`, then `signoff run` on every configuration in `signoff/` (the `*.limits.toml` files are included by them). The crossing runs (`doc/crossings.md`) and the mismatch studies (`doc/studies.md`) run outside CI.
+`.ci/run` installs what it needs and runs `make` and `make test`, then `signoff run` on every configuration in `signoff/` (the `*.limits.toml` files are included by them). The crossing runs (`doc/crossings.md`), the mismatch studies (`doc/studies.md`) and the model's comparison with the transistors (`doc/model.md`) run outside CI.
 
 ## Files
 
@@ -113,9 +115,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its d_cosim and Icar
 | `cells/` | xschem leaf cells |
 | `netlist/` | SPICE levels: column, array (typed out by `gen_array.py`), decoder, booster, timing, analog top |
 | `rtl/` | calibration logic |
+| `model/` | real-number model of the core, and the macro model around the calibration logic |
 | `benches/` | ngspice decks and their Python measurements |
-| `flow/` | Yosys script and the standard-cell netlist writer for the power bench |
+| `flow/` | Yosys script and the standard-cell netlist writer for the power bench, and the OpenROAD flow script of the logic |
 | `signoff/` | sign-off configuration, the locked rows and the pending list |
-| `studies/` | configurations and scripts of the mismatch studies |
+| `studies/` | configurations and scripts of the mismatch studies and of the model's comparison |
 | `tests/` | pytest tests, with the inputs they write in `tests/cases/` |
-| `doc/` | design review, design notes, booster results, mismatch studies |
+| `doc/` | datasheet, design review, design notes, booster results, mismatch studies, model, logic and flow |

@@ -188,3 +188,11 @@ Cause: ngspice 45 counts at most 100 tokens of an X line as nodes (`get_number_t
 Fix: the sense-done detector moved into doolim_array (`netlist/gen_array.py`), so OUTB0 to OUTB15 stay inside and the array has 90 ports. `tests/test_netlist_nodes.py` fails on any X line in `netlist/` or `benches/` with more than 100 nodes.
 
 Consequences: the QLAT and Q times of the step table above were measured with the sense amplifiers on the floating node, so their last step (SAE to Q) is too slow; WL and SAE0 do not depend on it. The leakage and macro figures recorded before this fix include the same fault. In the CI of 370b222, the first with the fix, the array leakage at fast_hot stayed at 363.73 pA a bit, the periphery leakage went from 31.34 to 5.65 nA at typical and from 336.88 to 351.93 nA at fast_hot, and the macro runs still stopped with NaN, at 34.01 us at typical (14.11 us before), 207.5 ns at slow_cold, 427.4 ns at sf_cold, 76.5 ns at fs_hot and the first time point at fast_hot.
+
+## Model short at the fast corners
+
+The first cut of the real-number model timed a read as the front end, plus the bitline capacitance times the bitline difference at SAE over the cell's read current, plus the time from SAE to Q. Its cell current was taken 40 to 50 ns after the start of a cell run with the bitline held at VDDA. Against a transistor read of the whole macro it was 0.4 % off at slow_cold but 10.5 % short at typical, 11.2 % at fast_hot and 15.6 % at fs_hot (`make model`, 2026-12-25, first run), which misses the 15 % of model_access.
+
+Cause: SAE does not fire when the real bitline reaches a swing. It fires when the replica bitline crosses half the supply, and then after the replica trip inverter, a NAND and two drivers. At fs_hot that gate path took 24 ns of the 40 ns from WL to SAE, so a term that only divides charge by current leaves it out wherever the bitline is fast. The cell current was also read before the cell's stack nodes had settled, which gave 0.99 nA at slow_cold against 7.6 nA over the swing.
+
+Fix: the model now adds the sense-enable path (t_enable, replica trip to SAE, from the periphery run) and takes the bitline term up to the replica trip only, with the fall of the read bitline at that moment. The cell's read current is 1 over the mean of 1/I while its bitline is taken slowly through that fall, after 20 us of settling. The results of the model as it stands are in `doc/model.md`.
