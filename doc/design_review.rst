@@ -196,8 +196,12 @@ Changes to the plan
        (``doc/design_notes.md``).
      - medium
      - The macro bench starts at full supply from a seeded random power-up state of every
-       cell. The supply ramp stays on the pending list.
-     - macro bench.
+       cell. The supply ramp of the whole array stays on the pending list. The power-up bench
+       ramps the timing block, the decoder, the booster, the I/O and the array's periphery with
+       column 0 whole (extracted) and row 0 of the other columns from 0 V in 20 us, then writes
+       and reads word 0.
+     - macro bench. Power-up bench, rows powerup_left_on and powerup_first_read at slow_cold
+       and fast_hot.
 
 Review of the first cut
 -----------------------
