@@ -29,19 +29,19 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 
 ## Results
 
-"CI" below is `.ci/run` on a clean clone of commit 370b222 with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (10 of 22 specification items met, the planted fault caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 28.0 min on the 8-core machine, and its processes used 9,844 s of CPU (2.73 h). It is the first CI run with the sense amplifiers on VDD: before it, a port-count limit of ngspice left them on a floating node in every bench of the whole macro (`doc/design_notes.md`, Sense amplifiers on a floating VDD), so the periphery leakage and the points where the macro runs stop differ from earlier runs. "Extracted" marks a figure from a bench that simulates the extracted column, and "schematic" one from schematics with estimated wire loads only.
+"CI" below is `.ci/run` on a clean clone of commit 52013e4 with an empty HOME, on 2026-12-25. It ended in SIGNOFF OPEN for `signoff/doolim.toml` (17 of 24 specification items met, both planted faults caught) and SIGNOFF PASS for `signoff/doolim_column.toml`. Its wall time was 28.3 min on the 8-core machine, and its processes used 9,159 s of CPU (2.54 h). "Extracted" marks a figure from a bench that simulates the extracted column, "schematic" one from schematics with estimated wire loads only, "model" one from the real-number model, and "logic" one from the logic's own runs in Icarus or the OpenROAD flow.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| whole_typical, whole_corners: bit errors | 0 | stopped at 34.01 us (NaN) | stopped at 207.5 ns (NaN) | stopped at its first time point (NaN) | stopped at 427.4 ns (NaN) | stopped at 76.5 ns (NaN) | extracted |
+| whole_typical, whole_corners: bit errors | 0 | stopped at 22.20 us (NaN) | stopped at 207.5 ns (NaN) | stopped at its first time point (NaN) | stopped at 14.30 us (NaN) | stopped at 76.5 ns (NaN) | extracted |
 | pattern_slow_cold, access_slow_cold | 0, 1.5 us | | not measured (NaN) | | | | extracted |
-| macro_iterations: iterations a cycle | 400 | not measured (10,679 iterations in 34 us) | not measured | not measured | not measured | not measured | extracted |
-| pattern_040: bit errors (stretch, 0.40 V) | 0 | stopped at 14.38 us (NaN) | | | | | extracted |
+| macro_iterations: iterations a cycle | 400 | not measured (7,009 iterations in 22.2 us) | not measured (1,648 in its first cycle) | not measured (211) | not measured (4,024 in 14.3 us) | not measured (395) | extracted |
+| pattern_040: bit errors (stretch, 0.40 V) | 0 | stopped at 14.40 us (NaN) | | | | | extracted |
 | leakage_fast_hot, leakage_typical: array leakage (pA a bit) | 400, 100 | 4.68 | | 363.73 | | | extracted |
 | leakage_periphery: periphery leakage (nA) | reported | 5.65 | | 351.93 | | | extracted |
 | hold_snm: mean minus 3 sigma at 0.45 V (mV) | 50 | 164.1 | 160.7 | 151.7 | 129.4 | 129.4 | schematic |
 | sa_offset: sigma (mV) | 15 | 9.74 | 9.62 | 9.90 | 9.63 | 9.86 | schematic |
-| active_power (nW) | 250 | stopped at 10.02 us (NaN) | | | | | extracted |
+| active_power (nW) | 250 | stopped at 11.08 ns (NaN) | | | | | extracted |
 | lone_read_fast_hot, low_clock_fast_hot: bit errors | 0 | | | 0, 0 | | | extracted |
 | one_read: bit errors in two reads | 0 | 0 (by hand) | 0 | 0 (by hand) | 0 (by hand) | 0 | extracted |
 | one_read_access_slow_cold: falling edge to Q (ns) | 1500 | 121.4 (by hand) | 1,422.6 | 39.7 (by hand) | 417.1 (by hand) | 151.7 (by hand) | extracted |
@@ -49,8 +49,12 @@ The whole circuit is in transistors. The bit column is drawn (`doc/layout.md`), 
 | booster_droop: droop at code 7 (mV) | 20 | 1.44 | 0.47 | 14.73 | 1.10 | 3.73 | schematic |
 | booster_step_code7: step at code 7 (mV) | 150 | | 246.8 | | 235.3 | 219.4 | schematic |
 | column_read: read errors (`signoff/doolim_column.toml`) | 0 | 0 | 0 | 0 | | | extracted |
+| powerup_left_on, powerup_first_read: after a ramp from 0 V | 0, 0 | | 0, 0 | 0, 0 | | | extracted column 0 |
+| model_access: model against the transistors (%) | 15 | 1.0 (make model) | 5.1 (make model) | 1.3 (make model) | 11.1 (make model) | 1.9 (make model) | model, extracted |
+| logic_bench, logic_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | | | logic |
+| flow_violations, flow_slack_slow, flow_slack_fast (ns) | 0, 0, 0 | 0, 0.3997, 0.1701 | | | | | logic |
 
-"By hand" marks the access bench run once at a corner that CI does not run, with `signoff sim signoff/doolim.toml access --corner C` on the same netlist (2026-12-25, `doc/design_notes.md`, Slow control path at slow_cold). CI of 370b222 ran it at slow_cold and fs_hot. Later commits run it at slow_cold only, because the two runs took CI to 2.73 to 2.85 h of CPU, close to its 3 h.
+"By hand" marks the access bench run once at a corner that CI does not run, with `signoff sim signoff/doolim.toml access --corner C` at commit 370b222 (2026-12-25, `doc/design_notes.md`, Slow control path at slow_cold). CI runs it at slow_cold only, for CPU time. "make model" marks the model bench, which runs outside CI for the same reason: its run of 2026-12-25 (19:17 to 19:36 UTC) is in `doc/model.md`, and the datasheet is `doc/datasheet.md`. The flow's slack is taken at the kit's Liberty corners of 1.08 and 1.32 V, not at the macro's supply (`doc/flow.md`).
 
 Every run marked NaN stopped with "timestep too small" and NaN in the Newton solution. The 10 fF that `cshunt` once put on every node hid this, and it is not in any deck now. What was tried, and why the cause lies in how ngspice evaluates the kit's compiled PSP model, is in `doc/design_notes.md` (NaN in the unshunted runs, and Newton step of 2.4 kV at the input registers' keepers). A charge tolerance of 1e-16 C (chgtol) carries a run through, at about 3,100 to 3,500 iterations a cycle. The lone and access benches, with two accesses each, use it. The macro and power benches, with about 105 and 80 cycles, would take hours a corner with it, so they keep the default and stop in CI. The leakage bench holds the clock stopped high or low for its whole run with no clock edge, and it runs through.
 

@@ -49,12 +49,12 @@ The code is found at the supply and temperature of that moment. If the supply dr
 
 ## Results
 
-Each figure below names the run that made it and whether it comes from the model, from schematics with estimated wire loads, or from a bench that simulates the extracted bit column. CI means `.ci/run` on a clean clone of commit 370b222 (2026-12-25), whose figures later CI runs repeated.
+Each figure below names the run that made it and whether it comes from the model, from schematics with estimated wire loads, or from a bench that simulates the extracted bit column. CI means `.ci/run` on a clean clone of commit 52013e4 (2026-12-25).
 
 | Quantity | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Corner: process, supply, temperature | | tt, 0.50 V, 27 C | ss, 0.45 V, 0 C | ff, 0.55 V, 70 C | sf, 0.45 V, 0 C | fs, 0.45 V, 70 C | |
-| Read access, falling edge to Q (ns), two reads | 1500 at slow_cold | 121.4 | 1,422.6 | 39.7 | 417.1 | 151.7 | extracted; CI at slow_cold and fs_hot, by hand elsewhere (access bench) |
+| Read access, falling edge to Q (ns), two reads | 1500 at slow_cold | 121.4 | 1,422.6 | 39.7 | 417.1 | 151.7 | extracted; CI at slow_cold, by hand at commit 370b222 elsewhere (access bench) |
 | Read access, model (ns), against one read of the whole macro | within 15 % | 125.6 | 1,528.5 | 40.2 | 472.6 | 152.6 | model, `make model` (1.0, 5.1, 1.3, 11.1 and 1.9 % off the extracted transistor read) |
 | Array standby leakage (pA a bit) | 400 at fast_hot | 4.68 | | 363.73 | | | extracted, CI |
 | Periphery standby leakage (nA) | reported | 5.65 | | 351.93 | | | extracted, CI |
@@ -62,6 +62,7 @@ Each figure below names the run that made it and whether it comes from the model
 | Sense-amplifier offset sigma (mV) | 15 | 9.74 | 9.62 | 9.90 | 9.63 | 9.86 | schematic, CI, 50 samples |
 | Boost step at code 7 (mV) | | 247.9 | 246.8 | 246.5 | 235.3 | 219.4 | schematic, `make model` |
 | Boost droop at code 7 (mV) | 20 | 1.44 | 0.47 | 14.73 | 1.10 | 3.73 | schematic, CI |
+| After a supply ramp from 0 V: lines left on, read errors | 0 | | 0, 0 | 0, 0 | | | extracted column 0 with the periphery, CI (power-up bench) |
 
 The whole-macro runs of calibration and the pattern test do not yet finish in ngspice: they stop with "timestep too small" (`README.md`, Results). The pattern test at slow_cold, active power and the run time of the whole-macro run are therefore not yet measured, and they stand on the pending list (`signoff/pending`).
 

@@ -70,14 +70,14 @@ LVS of the logic's layout is not run. The flow's `make lvs` for ihp-sg13g2, as i
 
 ## Results
 
-The run below is `signoff sim signoff/doolim.toml flow --corner typical --out /tmp/flow_helper/sim` on 2026-12-25, on `rtl/doolim_cal.sv` as of commit 043da46, which has no CAL_REQ or FORCE inputs yet.
+The run below is the flow bench in CI, `.ci/run` on a clean clone of commit 52013e4 (2026-12-25), on the logic with CAL_REQ and FORCE.
 
 | Figure | Value | Row |
 |---|---|---|
-| violations | 0 (0 DRC, 0 antenna nets) | flow_violations, met |
-| slack_slow_ns | 0.4284 (setup 498.12, hold 0.4284) | flow_slack_slow, met |
-| slack_fast_ns | 0.1781 (setup 499.27, hold 0.1781) | flow_slack_fast, met |
+| violations | 0 | flow_violations, met |
+| slack_slow_ns | 0.3997 (setup 498.08, hold 0.3997) | flow_slack_slow, met |
+| slack_fast_ns | 0.1701 (setup 499.26, hold 0.1701) | flow_slack_fast, met |
 
-The worst setup path at both corners runs from `core_q[5]` through its input buffer and four gates to a `core_d` register, against the 500 ns that the Q input delay leaves. The worst hold path at the fast corner is a register's own feedback through two cells. The routed logic has 181 cells (25 `sg13g2_dfrbpq_1` registers, 5 clock buffers and 67 buffers that the flow added for ports and hold) on a core of 5,879 um2, with 47% of it used, in a die of 12,824 um2 (from `6_report.json` of a run of `make flow`, which printed the same three figures).
+The routed logic has 342 cells (47 sequential cells, 9 clock buffers, one clock inverter, 93 buffers that the flow added for timing repair, 30 inverters and 162 other gates), with 5,251 um2 of cells on a core of 12,260 um2, in a die of 21,727 um2 (`6_report.json` of that run).
 
-`/usr/bin/time -v` around that signoff run measured 75.3 s of user time and 19.6 s of system time, 95 s of CPU in 1 min 30 s of wall time, with a peak of 594 MB. The same measure around `make flow` gave 74 s of CPU in 1 min 10 s. The detailed route takes about 15 s of it, and the rest is spread over the flow's many short steps.
+An earlier run on the logic without CAL_REQ and FORCE (`signoff sim signoff/doolim.toml flow --corner typical` at commit 043da46) gave 0 violations and slacks of 0.4284 and 0.1781 ns with 181 cells. `/usr/bin/time -v` around that earlier signoff run measured 75.3 s of user time and 19.6 s of system time, 95 s of CPU in 1 min 30 s of wall time, with a peak of 594 MB. The same measure around `make flow` gave 74 s of CPU in 1 min 10 s. The detailed route takes about 15 s of it, and the rest is spread over the flow's many short steps.
