@@ -156,7 +156,7 @@ def periphery_deck(env, vdd):
         high = column % 2 == 0
         q, qb = (vdd, 0) if high else (0, vdd)
         lines.append(f".ic v(xmacro.xarr.xcol{column}.xcell0.q)={q} v(xmacro.xarr.xcol{column}.xcell0.qb)={qb}")
-    lines += read_measures(vdd, "periphery", with_energy=True)
+    lines += read_measures(vdd, with_energy=True)
     return "\n".join(lines)
 
 
@@ -167,7 +167,7 @@ def macro_deck(env, vdd):
     lines += [f".include {ROOT / 'netlist' / level}" for level in LEVELS]
     lines += read_stimulus(vdd)
     lines += [f".include {ROOT / 'benches' / 'lone_state.inc'}"]
-    lines += read_measures(vdd, "macro", with_energy=False)
+    lines += read_measures(vdd, with_energy=False)
     return "\n".join(lines)
 
 
@@ -189,7 +189,7 @@ def read_stimulus(vdd):
     ] + [f".ic v(xmacro.xio{bit}.latch)=0 v(xmacro.xio{bit}.latch_n)={vdd}" for bit in range(8)]
 
 
-def read_measures(vdd, name, with_energy):
+def read_measures(vdd, with_energy):
     lines = [
         ".control",
         "save v(clk) v(xmacro.wl0) v(xmacro.sae0) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.xtim.rbl) i(vdd) i(vdda)"
