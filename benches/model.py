@@ -17,6 +17,10 @@ HOLD_SETTLE_US = 20
 READ_RAMP_US = 1
 BOOST_STEP_MV = 10
 BOOST_TOP_MV = 400
+BOOST_TRIALS = range(0, BOOST_TOP_MV + 1, BOOST_STEP_MV)
+RAMP_MV = 300
+RAMP_NS = 100
+END_US = 2.99
 CODES = 8
 BITS = 256
 
@@ -72,7 +76,7 @@ def cell_deck(env, vdd, swing_mv):
         "print read_current hold_current",
     ]
     # Try each boost, and print where the written cell's Q ends
-    trials = " ".join(str(millivolts) for millivolts in range(0, BOOST_TOP_MV + 1, BOOST_STEP_MV))
+    trials = " ".join(str(millivolts) for millivolts in BOOST_TRIALS)
     window = f"{10 + WRITE_WINDOW_NS:.0f}n"
     lines += [
         f"foreach millivolts {trials}",
@@ -92,11 +96,10 @@ def cell_deck(env, vdd, swing_mv):
 
 def write_need(values, vdd):
     """The lowest boost, in mV, at which the written cell ends below half the supply."""
-    trials = range(0, BOOST_TOP_MV + 1, BOOST_STEP_MV)
-    missing = [str(millivolts) for millivolts in trials if f"written_{millivolts}" not in values]
+    missing = [str(millivolts) for millivolts in BOOST_TRIALS if f"written_{millivolts}" not in values]
     if missing:
         raise MeasureError(f"cell: no write trial at {', '.join(missing)} mV")
-    for millivolts in trials:
+    for millivolts in BOOST_TRIALS:
         if values[f"written_{millivolts}"] < vdd / 2:
             return millivolts
     raise MeasureError(f"cell: no boost up to {BOOST_TOP_MV} mV writes the cell")
@@ -126,8 +129,8 @@ def column_deck(env, vdd):
         f"Vsaen sae_n 0 {vdd}",
         "Vwl wl 0 0",
         f"Vwwl wwl 0 {vdd}",
-        "* Bitline flat, then down by 300 mV at 3 mV/ns",
-        f"Vbl bl 0 pwl(0 {vdd} 200n {vdd} 300n {vdd - 0.3})",
+        f"* Bitline flat, then down by {RAMP_MV} mV in {RAMP_NS} ns",
+        f"Vbl bl 0 pwl(0 {vdd} 200n {vdd} {200 + RAMP_NS}n {vdd - RAMP_MV / 1e3:.6g})",
         f"Vblb blb 0 {vdd}",
     ]
     rows = " ".join(["wl"] * 16 + ["wwl"] * 16)
@@ -135,9 +138,9 @@ def column_deck(env, vdd):
     lines += [
         f"Xcol {instance} doolim_column",
         ".control",
-        "tran 1n 300n",
+        f"tran 1n {200 + RAMP_NS}n",
         "meas tran flat_current avg i(vbl) from=150n to=200n",
-        "meas tran ramp_current avg i(vbl) from=250n to=300n",
+        f"meas tran ramp_current avg i(vbl) from={200 + RAMP_NS / 2:g}n to={200 + RAMP_NS}n",
         "print flat_current ramp_current",
         ".endc",
         ".end",
@@ -218,15 +221,15 @@ def read_measures(vdd, with_energy):
     for bit in range(8):
         lines += [
             f"meas tran q{bit}_at when v(q{bit})=half rise=1 from=edge",
-            f"meas tran q{bit}_end find v(q{bit}) at=2.99u",
+            f"meas tran q{bit}_end find v(q{bit}) at={END_US}u",
             f"let access_ns = max(access_ns, (q{bit}_at - edge)*1e9)",
             f"let read_errors = read_errors + (q{bit}_end lt half)",
         ]
     lines.append("print front_ns trip_ns fall_at_trip sae_ns swing_at_sae access_ns read_errors")
     if with_energy:
         lines += [
-            "meas tran charge_vdd integ i(vdd) from=edge to=2.99u",
-            "meas tran charge_vdda integ i(vdda) from=edge to=2.99u",
+            f"meas tran charge_vdd integ i(vdd) from=edge to={END_US}u",
+            f"meas tran charge_vdda integ i(vdda) from=edge to={END_US}u",
             "meas tran idle_vdd find i(vdd) at=0.98u",
             "meas tran idle_vdda find i(vdda) at=0.98u",
             "print edge charge_vdd charge_vdda idle_vdd idle_vdda",
@@ -263,9 +266,9 @@ def measure(arguments):
     progress("model: bitline capacitance of the extracted column")
     values = simulate_deck(folder / "column", "column", column_deck(env, vdd))
     flat, ramp = needed(values, ["flat_current", "ramp_current"], "column")
-    # The source draws the bitline charge back as the bitline falls at 3 mV/ns
-    c_bl_ff = (ramp - flat) / 3e6 * 1e15
-    c_bl_ff = abs(c_bl_ff)
+    # The source draws the bitline charge back as the bitline falls
+    slope = RAMP_MV * 1e-3 / (RAMP_NS * 1e-9)
+    c_bl_ff = abs(ramp - flat) / slope * 1e15
 
     progress("model: periphery with row 0, read of word 0")
     values = simulate_deck(folder / "periphery", "periphery", periphery_deck(env, vdd))
@@ -285,7 +288,7 @@ def measure(arguments):
     i_read_na = read_current * 1e9
     # Two cells, one at each value, so half the current is one bit's mean
     i_cell_na = -hold_current * 1e9 / 2
-    window_s = 2.99e-6 - edge
+    window_s = END_US * 1e-6 - edge
     e_access_pj = -(charge_vdd + charge_vdda - (idle_vdd + idle_vdda) * window_s) * vdd * 1e12
     i_standby_na = i_cell_na * BITS - idle_vdd * 1e9
 
