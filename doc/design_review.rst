@@ -347,3 +347,9 @@ Review of the revisions
      - medium
      - At most 400 iterations a cycle (row macro_iterations).
      - macro_iterations (pending, not measured).
+   * - D1
+     - Code 1, which an sf part locks where code 0 passes, forced at sf_cold: word 31, which
+       gets no guard, does not take a 0.
+     - high
+     - The datasheet asks for CAL_REQ after any supply drop or cooling.
+     - ``cross_condition_run`` (pending).

@@ -45,7 +45,7 @@ The read access time is the time from the falling edge to Q at half the supply. 
 
 After reset the macro writes a checkerboard (55) and its inverse (AA) to word 31, the word whose cells lie farthest from both the wordline drivers and the sense amplifiers, and reads each back. It does this for each boost code from 0 upward and locks the lowest code that passes, plus one. A search takes four cycles a code, so READY rises 4k + 5 cycles after reset for a lowest passing code k. User requests are ignored until then. If no code passes, or only code 7 does, CAL_FAIL rises and code 7 is locked.
 
-The code is found at the supply and temperature of that moment. If the supply drops or the chip cools by much after calibration, set CAL_REQ for one cycle while READY is high. The macro then reads words 30 and 31, searches again, and writes both words back before READY returns, so no user data is lost. For test, FORCE held high at the release of reset, or together with CAL_REQ, locks FORCE_CODE without a search. The logic's cases are in `doc/logic.md`.
+The code is found, and proven, only at the supply and temperature of that moment. If the supply drops or the chip cools after calibration, set CAL_REQ for one cycle while READY is high. The macro then reads words 30 and 31, searches again, and writes both words back before READY returns, so no user data is lost. For test, FORCE held high at the release of reset, or together with CAL_REQ, locks FORCE_CODE without a search. The logic's cases are in `doc/logic.md`.
 
 ## Results
 
